@@ -7,9 +7,16 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all netlists capture test signoff clean
+.PHONY: all netlists rtl capture test signoff clean
 
-all: netlists
+all: netlists rtl
+
+rtl: build/rtl/ring_counter.vvp
+
+# compiled for d_cosim (ivlng) in the counter decks
+build/rtl/ring_counter.vvp: rtl/ring_counter.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
 
 netlists: $(NETLISTS)
 
