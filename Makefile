@@ -2,14 +2,28 @@ PDK_ROOT ?= /opt/pdk
 PDK ?= ihp-sg13g2
 export PDK_ROOT PDK
 
+# xschem exits 1 with no netlist where HOME has no .xschem folder, and CI may give an empty HOME
+ifeq ($(strip $(HOME)),)
+HOME := $(CURDIR)/build/home
+endif
+export HOME
+
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
-CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON ?= python3
 
-.PHONY: all netlists rtl capture test signoff clean
+.PHONY: all netlists rtl capture test pytest signoff clean
 
 all: netlists rtl
+
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $< >build/xschem/$*.log 2>&1
+	@test -s $@ || { cat build/xschem/$*.log; rm -f $@; exit 1; }
 
 rtl: build/rtl/ring_counter.vvp
 
@@ -18,13 +32,18 @@ build/rtl/ring_counter.vvp: rtl/ring_counter.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-netlists: $(NETLISTS)
+# main job: one capture at the typical corner, then the reconstructed waveform
+capture: all
+	signoff sim signoff/segtrace.toml capture --corner tt --out build/signoff/capture
+	$(PYTHON) -m segtrace.show build/signoff/capture
 
-# xschem exits 1 with no netlist where HOME has no .xschem folder
-build/xschem/%.spice: xschem/%.sch
-	@mkdir -p build/xschem $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $< >build/xschem/$*.log 2>&1
-	@test -s $@ || { cat build/xschem/$*.log; rm -f $@; exit 1; }
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+test: all pytest signoff
 
 clean:
 	rm -rf build

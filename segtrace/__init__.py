@@ -1,0 +1,1 @@
+"""Trim, reconstruction and error model of the segtrace waveform probe."""

@@ -1,0 +1,158 @@
+"""Production trim: gain and offset from two DC levels, TRIM code, delay table."""
+
+from dataclasses import dataclass
+import math
+
+import numpy as np
+
+TRIM_MID = 16
+TRIM_MAX = 31
+COUNT_MAX = 0xFFFF
+
+
+class TrimError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class LineFit:
+    gain: float
+    offset: float
+    vref: float
+
+    def to_input(self, vout):
+        return (np.asarray(vout, dtype=float) - self.vref - self.offset) / self.gain + self.vref
+
+    def to_output(self, vin):
+        return self.gain * (np.asarray(vin, dtype=float) - self.vref) + self.vref + self.offset
+
+
+def _number(value, what):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise TrimError(f"{what}: not a number: {value!r}") from None
+    if not math.isfinite(number):
+        raise TrimError(f"{what}: not finite: {value!r}")
+    return number
+
+
+def fit_line(levels, vref):
+    """VOUT = g (VIN - VREF) + VREF + o from exactly two (vin, vout) pairs."""
+    if len(levels) != 2:
+        raise TrimError(f"two DC levels are needed, got {len(levels)}")
+    (vin1, vout1), (vin2, vout2) = [
+        (_number(vin, "trim level vin"), _number(vout, "trim level vout")) for vin, vout in levels
+    ]
+    vref = _number(vref, "vref")
+    if abs(vin2 - vin1) < 0.1:
+        raise TrimError(f"trim levels {vin1} V and {vin2} V are too close for a gain fit")
+    gain = (vout2 - vout1) / (vin2 - vin1)
+    if not 0.5 < gain < 2.0:
+        raise TrimError(f"gain {gain:.3f} is outside 0.5 to 2, so the readings are not of the probe")
+    offset = vout1 - vref - gain * (vin1 - vref)
+    return LineFit(gain, offset, vref)
+
+
+def trim_code(offset, lsb, code_now=TRIM_MID):
+    """Code that nulls the offset, with lsb the VOUT shift of one code step (signed)."""
+    offset = _number(offset, "offset")
+    lsb = _number(lsb, "lsb")
+    if abs(lsb) < 1e-5:
+        raise TrimError(f"trim lsb {lsb} V is too small to trim with")
+    code = code_now - round(offset / lsb)
+    if not 0 <= code <= TRIM_MAX:
+        raise TrimError(f"offset {offset * 1e3:.1f} mV needs code {code}, outside 0 to {TRIM_MAX}")
+    return int(code)
+
+
+def trim_bits(code):
+    if not 0 <= code <= TRIM_MAX:
+        raise TrimError(f"trim code {code} outside 0 to {TRIM_MAX}")
+    return [(code >> bit) & 1 for bit in (4, 3, 2, 1, 0)]
+
+
+@dataclass(frozen=True)
+class CounterReading:
+    vanalog: float
+    count: int
+    overflow: int
+    done: int
+    periods: int
+
+
+def parse_reading(record):
+    """One counter reading from a mapping of its printed fields; garbled fields raise."""
+    fields = {}
+    for key in ("vanalog", "count", "overflow", "done", "periods"):
+        if key not in record:
+            raise TrimError(f"counter reading lacks {key}: {record!r}")
+        fields[key] = record[key]
+    vanalog = _number(fields["vanalog"], "vanalog")
+    integers = {}
+    for key in ("count", "overflow", "done", "periods"):
+        value = _number(fields[key], key)
+        if value != int(value):
+            raise TrimError(f"counter reading {key} is not an integer: {fields[key]!r}")
+        integers[key] = int(value)
+    if not 0 <= integers["count"] <= COUNT_MAX:
+        raise TrimError(f"count {integers['count']} outside 0 to {COUNT_MAX}")
+    for flag in ("overflow", "done"):
+        if integers[flag] not in (0, 1):
+            raise TrimError(f"{flag} must be 0 or 1, got {integers[flag]}")
+    if not 0 <= integers["periods"] <= 7:
+        raise TrimError(f"periods {integers['periods']} outside 0 to 7")
+    return CounterReading(vanalog, **integers)
+
+
+@dataclass(frozen=True)
+class DelayTable:
+    vplage: float
+    vanalog: np.ndarray
+    delay_ns: np.ndarray
+
+    def delay_at(self, vanalog):
+        vanalog = np.asarray(vanalog, dtype=float)
+        if np.any(vanalog < self.vanalog[0] - 1e-9) or np.any(vanalog > self.vanalog[-1] + 1e-9):
+            raise TrimError(f"VANALOG outside the table's {self.vanalog[0]} to {self.vanalog[-1]} V")
+        return np.interp(vanalog, self.vanalog, self.delay_ns)
+
+    def vanalog_for(self, delay_ns):
+        delay_ns = np.asarray(delay_ns, dtype=float)
+        if np.any(delay_ns < self.delay_ns[0] - 1e-9) or np.any(delay_ns > self.delay_ns[-1] + 1e-9):
+            raise TrimError(f"delay outside the table's {self.delay_ns[0]:.2f} to {self.delay_ns[-1]:.2f} ns")
+        return np.interp(delay_ns, self.delay_ns, self.vanalog)
+
+
+def stage_delay_ns(reading, stages, refclk_ns):
+    """Ring period over the stage count: one slow plus one fast edge of a delay cell."""
+    if reading.overflow:
+        raise TrimError(f"counter overflow at VANALOG {reading.vanalog} V")
+    if not reading.done:
+        raise TrimError(f"counter gave no DONE at VANALOG {reading.vanalog} V")
+    if reading.count == 0:
+        raise TrimError(f"zero count at VANALOG {reading.vanalog} V")
+    ring_periods = 2 ** (reading.periods + 3)
+    return reading.count * refclk_ns / ring_periods / stages
+
+
+def build_table(readings, vplage, stages, refclk_ns=10.0, period_ns=50.0, margin_ns=10.0):
+    """Delay against VANALOG for one VPLAGE, ending where the delay leaves the trigger period."""
+    parsed = sorted((parse_reading(record) for record in readings), key=lambda r: r.vanalog)
+    if len(parsed) < 2:
+        raise TrimError("a delay table needs at least two readings")
+    limit = period_ns - margin_ns
+    vanalog, delay = [], []
+    for reading in parsed:
+        value = stage_delay_ns(reading, stages, refclk_ns)
+        if delay and value <= delay[-1]:
+            raise TrimError(
+                f"delay does not increase from VANALOG {vanalog[-1]} V ({delay[-1]:.3f} ns) "
+                f"to {reading.vanalog} V ({value:.3f} ns)")
+        if value > limit:
+            break
+        vanalog.append(reading.vanalog)
+        delay.append(value)
+    if len(delay) < 2:
+        raise TrimError(f"fewer than two table entries lie within {limit} ns")
+    return DelayTable(float(vplage), np.array(vanalog), np.array(delay))
