@@ -1,0 +1,31 @@
+* segtrace top level
+
+.subckt segtrace vdda vssa vddd vssd vin vref ibias trig vanalog vplage
++ trim4 trim3 trim2 trim1 trim0 ring_en vout ring_clk
+
+* bias
+xbias ibias nbias pbias vdda vssa bias
+
+* trigger path
+xtrigger trig clear_b start vdda vssa trigger_buffer
+xdelay start delayed vanalog vplage vdda vssa delay_cell
+xpulse delayed phi phib clear_b pbias vdda vssa sample_pulse
+
+* samplers, main on the probed node and replica on VREF
+xsample_main vin hold_main phi phib vssa sampler
+xsample_ref vref hold_ref phi phib vssa sampler
+
+* followers and output amplifier
+xfollow hold_main hold_ref out_main out_ref pbias vdda vssa follower_pair
+xamp out_main out_ref vref trim4 trim3 trim2 trim1 trim0 vout nbias vdda vssa output_amp
+
+* ring oscillator for the delay table, level shifted to the counter's supply
+xring ring_en vanalog vplage ring_out vdda vssa ring_osc
+xlevel ring_out ring_clk vddd vssd level_down
+
+* control line filters
+* about 1.8 pF each, so switching kickback barely moves the delay controls
+xcap_vanalog vanalog vssa cap_cmim w=35u l=35u m=1
+xcap_vplage vplage vssa cap_cmim w=35u l=35u m=1
+
+.ends
