@@ -1,0 +1,77 @@
+"""Behavioural model of the probe's errors and noise, for captures too long for transistors.
+
+A sample is the input seen through the track-mode pole at the sampling instant, with the
+pedestal-free transfer g (v - VREF) + VREF + o plus a polynomial bend, kT/C and post-hold
+noise, and the output amplifier's incomplete settling from the previous reading."""
+
+from dataclasses import dataclass, field
+import math
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+
+
+def ktc_noise_v(capacitance_f, temp_c, samplers=2):
+    """kT/C of the main and replica hold capacitors, both sampled each trigger."""
+    return math.sqrt(samplers * BOLTZMANN * (temp_c + 273.15) / capacitance_f)
+
+
+@dataclass
+class ProbeModel:
+    gain: float = 1.0
+    offset: float = 0.0
+    vref: float = 1.2
+    bend: tuple = ()
+    noise_v: float = 0.0
+    bandwidth_hz: float = math.inf
+    settle_tau_s: float = 0.0
+    settle_time_s: float = 47e-9
+    path_ns: float = 0.0
+    table_vanalog: np.ndarray = field(default_factory=lambda: np.array([0.0, 1.0]))
+    table_delay_ns: np.ndarray = field(default_factory=lambda: np.array([0.0, 10.0]))
+
+    def sampling_time_s(self, vanalog):
+        return (np.interp(vanalog, self.table_vanalog, self.table_delay_ns) + self.path_ns) * 1e-9
+
+    def tracked(self, waveform, time_s):
+        """The hold node at the sampling instant: the input through the track-mode pole.
+
+        The response is a convolution with the pole's impulse response over ten time constants,
+        so it is exact for any smooth waveform that has run that long."""
+        if math.isinf(self.bandwidth_hz):
+            return waveform(time_s)
+        tau = 1 / (2 * math.pi * self.bandwidth_hz)
+        lag = np.linspace(0.0, 10 * tau, 401)
+        weight = np.exp(-lag / tau)
+        weight[[0, -1]] /= 2
+        weight /= weight.sum()
+        samples = waveform(np.asarray(time_s)[..., None] - lag)
+        return samples @ weight
+
+    def transfer(self, vin):
+        x = np.asarray(vin, dtype=float) - self.vref
+        bent = sum(coefficient * x ** (power + 2) for power, coefficient in enumerate(self.bend))
+        return self.gain * x + bent + self.vref + self.offset
+
+    def render(self, waveform, vanalog, trigger_period_s=50e-9, rng=None, start_vout=None):
+        """VOUT readings for one trigger per VANALOG step; waveform(t) is the input in volts.
+
+        The input repeats each trigger, so the sampling time is taken from the trigger edge."""
+        vanalog = np.asarray(vanalog, dtype=float)
+        held = self.transfer(self.tracked(waveform, self.sampling_time_s(vanalog)))
+        if self.noise_v and rng is not None:
+            held = held + rng.normal(0.0, self.noise_v, held.shape)
+        if self.settle_tau_s <= 0:
+            return held
+        remain = math.exp(-self.settle_time_s / self.settle_tau_s)
+        readings = np.empty_like(held)
+        previous = held[0] if start_vout is None else start_vout
+        for index, value in enumerate(held):
+            previous = value + (previous - value) * remain
+            readings[index] = previous
+        return readings
+
+
+def tone(amplitude=0.1, mean=1.2, frequency=100e6, phase=0.0):
+    return lambda time_s: mean + amplitude * np.sin(2 * np.pi * frequency * np.asarray(time_s) + phase)

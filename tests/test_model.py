@@ -1,0 +1,63 @@
+import math
+
+import numpy as np
+import pytest
+
+from segtrace.model import ProbeModel, ktc_noise_v, tone
+from segtrace.reconstruct import capture_steps, reconstruct
+from segtrace.trim import DelayTable, fit_line
+
+VREF = 1.2
+
+
+def model_with_table(**settings):
+    vanalog = np.linspace(0.0, 2.0, 9)
+    delay = 4.0 + 9.0 * vanalog + 1.5 * vanalog ** 2
+    return ProbeModel(table_vanalog=vanalog, table_delay_ns=delay, **settings), DelayTable(0.0, vanalog, delay)
+
+
+def trim_and_capture(model, table, waveform, rng=None):
+    levels = [(vin, float(model.transfer(vin))) for vin in (0.9, 1.4)]
+    line = fit_line(levels, VREF)
+    vanalog = capture_steps(table, 32, span_ns=12.0)
+    vout = model.render(waveform, vanalog, rng=rng)
+    return reconstruct(vout, vanalog, table, line)
+
+
+def test_known_sine_recovered_through_gain_offset_and_delay():
+    model, table = model_with_table(gain=0.92, offset=-0.021, path_ns=2.7)
+    result = trim_and_capture(model, table, tone(phase=0.4))
+    assert result.amplitude_ratio == pytest.approx(1.0, abs=1e-6)
+    assert result.rms_error_pct < 1e-6
+    expected_phase = 0.4 + 2 * math.pi * 100e6 * 2.7e-9
+    assert math.cos(result.fit.phase - expected_phase) == pytest.approx(1.0, abs=1e-9)
+
+
+def test_bandwidth_attenuates_by_first_order_pole():
+    model, table = model_with_table(bandwidth_hz=200e6)
+    result = trim_and_capture(model, table, tone())
+    assert result.amplitude_ratio == pytest.approx(1 / math.sqrt(1 + 0.5 ** 2), rel=2e-3)
+
+
+def test_slow_settling_lowers_amplitude():
+    fast, table = model_with_table(settle_tau_s=1e-9)
+    slow, _ = model_with_table(settle_tau_s=100e-9)
+    assert trim_and_capture(fast, table, tone()).amplitude_ratio == pytest.approx(1.0, abs=1e-4)
+    assert trim_and_capture(slow, table, tone()).amplitude_ratio < 0.95
+
+
+def test_noise_shows_in_rms_error():
+    model, table = model_with_table(noise_v=0.004)
+    result = trim_and_capture(model, table, tone(), rng=np.random.default_rng(3))
+    assert result.rms_error_pct == pytest.approx(2.0, rel=0.35)
+
+
+def test_bend_is_not_removed_by_two_level_trim():
+    model, table = model_with_table(bend=(0.2,))
+    result = trim_and_capture(model, table, tone())
+    assert result.rms_error_pct > 0.1
+
+
+def test_ktc_of_two_150ff_capacitors_at_125c():
+    assert ktc_noise_v(150e-15, 125) == pytest.approx(271e-6, rel=0.01)
+    assert ktc_noise_v(250e-15, 125) == pytest.approx(210e-6, rel=0.01)
