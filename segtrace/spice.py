@@ -69,6 +69,8 @@ class Session:
     """One ngspice process on one deck; commands go in and their printed lines come back."""
 
     def __init__(self, corner, name, title, body, assemblies=ASSEMBLIES):
+        self.vdd = corner.vdd
+        self.temp = corner.temp
         self.deck = corner.folder / f"{name}.sp"
         self.deck.write_text(deck_text(corner, title, body, assemblies))
         self.log = open(corner.folder / f"{name}.log", "w")

@@ -1,0 +1,149 @@
+"""Whole-macro testbench and the trim sequence, shared by the capture, offset and coarse commands."""
+
+import re
+
+import numpy as np
+
+from .spice import ROOT, SimulationError, measure, run_batch, deck_text
+from .trim import LineFit, TrimError, build_table, fit_line, trim_bits, trim_code, TRIM_MID
+
+VREF = 1.2
+TRIGGER_PERIOD_NS = 50.0
+FIRST_TRIGGER_NS = 5.0
+TRIM_LEVELS = (1.0, 1.4)
+TRIM_TRIGGERS = 5
+RING_STAGES = 6
+REFCLK_NS = 10.0
+
+# one code step of the trim DAC at VOUT, from the amp bench at tt
+TRIM_LSB_V = 1.9e-3
+
+
+def vanalog_pwl(steps, settle_before_ns=20.0, ramp_ns=1.0):
+    """One VANALOG value per trigger, moved settle_before_ns ahead of its trigger."""
+    points = [(0.0, steps[0])]
+    for index in range(1, len(steps)):
+        change = FIRST_TRIGGER_NS + index * TRIGGER_PERIOD_NS - settle_before_ns
+        points.append((change, steps[index - 1]))
+        points.append((change + ramp_ns, steps[index]))
+    return " ".join(f"{time:.3f}n {value:.6f}" for time, value in points)
+
+
+def macro_body(corner, steps, vplage, code=TRIM_MID, vin=VREF, amplitude=0.1, phase_deg=0.0,
+               settle_before_ns=20.0):
+    bits = trim_bits(code)
+    trim_sources = "\n".join(
+        f"vtrim{4 - index} trim_src{4 - index} 0 dc {bit * corner.vdd}\n"
+        f"rtrim{4 - index} trim_src{4 - index} trim{4 - index} 1k" for index, bit in enumerate(bits))
+    return f"""
+* supplies and bias
+vdda vdda 0 dc {corner.vdd}
+vddd vddd 0 dc {corner.vddd}
+ibias vdda ibias dc 10u
+
+* trigger, 20 MHz through 50 ohm
+vtrig trig_src 0 pulse(0 {corner.vdd} {FIRST_TRIGGER_NS}n 200p 200p 10n {TRIGGER_PERIOD_NS}n)
+rtrig trig_src trig 50
+
+* input, EMF behind 50 ohm, locked to the trigger
+vdc vin_dc 0 dc {vin}
+vtone vin_src vin_dc sin(0 {amplitude} 100meg 0 0 {phase_deg})
+rin vin_src vin 50
+vref vref_src 0 dc {VREF}
+rref vref_src vref 10
+
+* delay controls, bench DAC through 1 kohm
+vanalog vanalog_src 0 pwl({vanalog_pwl(steps, settle_before_ns)})
+ranalog vanalog_src vanalog 1k
+vplage vplage_src 0 dc {vplage}
+rplage vplage_src vplage 1k
+
+* static trim code and ring off
+{trim_sources}
+vring ring_src 0 dc 0
+rring ring_src ring_en 1k
+
+xdut vdda 0 vddd 0 vin vref ibias trig vanalog vplage trim4 trim3 trim2 trim1 trim0 ring_en vout ring_clk segtrace
+cload vout 0 10p
+"""
+
+
+def set_code(session, code, vdd):
+    for index, bit in enumerate(trim_bits(code)):
+        session.command(f"alter vtrim{4 - index} dc = {bit * vdd}")
+
+
+def set_temperature(session, temp):
+    session.command(f"option temp={temp}")
+    session.temp = temp
+
+
+def transient(session, stop_ns):
+    """A transient from t=0 that must report the session's temperature."""
+    text = session.command(f"tran 20p {stop_ns:.3f}n 0 100p")
+    seen = re.findall(r"TEMP = (-?[\d.]+)", text)
+    if not seen or abs(float(seen[-1]) - session.temp) > 1e-6:
+        raise SimulationError(f"temperature {session.temp} C did not take effect: {seen}")
+
+
+def read_after(session, triggers, longest_delay_ns=30.0):
+    """Run triggers+1 acquisition pulses and read VOUT 1 ns before each pulse opens."""
+    transient(session, FIRST_TRIGGER_NS + triggers * TRIGGER_PERIOD_NS + longest_delay_ns)
+    readings, opens = [], []
+    for index in range(2, triggers + 2):
+        opened = measure(session, f"open{index}", f"when v(xdut.phi)={session.vdd / 2} rise={index}")
+        opens.append(opened)
+        readings.append(measure(session, f"vout{index}", f"find v(vout) at={opened - 1e-9:.6e}"))
+    return np.array(readings), np.array(opens)
+
+
+def dc_reading(session, vin):
+    session.command(f"alter vdc dc = {vin}")
+    readings, _ = read_after(session, TRIM_TRIGGERS)
+    return float(readings[-1])
+
+
+def trim_at_27(session, vdd, lsb=TRIM_LSB_V):
+    """Two DC levels at code 16, the code from the fit, and one check at 1.2 V."""
+    session.command("alter @vtone[sin] = [ 0 0 100meg 0 0 0 ]")
+    set_temperature(session, 27.0)
+    set_code(session, TRIM_MID, vdd)
+    levels = [(vin, dc_reading(session, vin)) for vin in TRIM_LEVELS]
+    untrimmed = fit_line(levels, VREF)
+    code = trim_code(untrimmed.offset, lsb)
+    set_code(session, code, vdd)
+    checked = dc_reading(session, VREF) - VREF
+    return code, untrimmed, LineFit(untrimmed.gain, checked, VREF)
+
+
+def substitute_params(text, settings):
+    for name, value in settings.items():
+        pattern = re.compile(rf"(\.param\s+(?:.*\s)?{name}\s*=\s*)(\S+)", re.I)
+        text, count = pattern.subn(lambda match: f"{match[1]}{value}", text, count=1)
+        if count != 1:
+            raise SimulationError(f"the deck has no .param {name}")
+    return text
+
+
+def bench_deck(corner, name, settings=None):
+    """A committed bench deck run outside signoff, at this corner, with some .params set."""
+    text = (ROOT / "benches" / f"{name}.sp").read_text()
+    title, body = text.split("\n", 1)
+    body = body.replace("$ROOT", str(ROOT))
+    if settings:
+        body = substitute_params(body, settings)
+    body = re.sub(r"(?im)^\.end\s*$", "", body)
+    return deck_text(corner, title, body, assemblies=[])
+
+
+def ring_table(corner, vplage, vanalog_grid, periods):
+    readings = []
+    for index, vanalog in enumerate(vanalog_grid):
+        found = run_batch(corner, f"ring{index}", bench_deck(
+            corner, "ring", {"vanalog_set": vanalog, "vplage_set": vplage, "periods_set": periods}))
+        missing = [key for key in ("count", "overflow", "done") if key not in found]
+        if missing:
+            raise SimulationError(f"ring deck at VANALOG {vanalog} printed no {', '.join(missing)}")
+        readings.append({"vanalog": vanalog, "count": found["count"], "overflow": found["overflow"],
+                         "done": found["done"], "periods": periods})
+    return readings, build_table(readings, vplage, RING_STAGES, REFCLK_NS)
