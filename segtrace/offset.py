@@ -1,0 +1,38 @@
+"""Offset bench: trim at 27 C, then the offset at the run's temperature in the same session."""
+
+import sys
+
+import numpy as np
+
+from .bench import VREF, dc_reading, macro_body, set_code, set_temperature, trim_at_27
+from .capture import CAPTURE_VPLAGE
+from .spice import Corner, Session, SimulationError
+from .trim import TRIM_MID, TrimError
+
+# a mid capture step; the delay does not matter at a DC input
+VANALOG = 0.5
+
+
+def main():
+    corner = Corner()
+    steps = np.full(8, VANALOG)
+    with Session(corner, "offset", "segtrace offset", macro_body(corner, steps, CAPTURE_VPLAGE)) as session:
+        session.command("save v(vout) v(xdut.phi)")
+        code, untrimmed, trimmed = trim_at_27(session, corner.vdd)
+        set_temperature(session, corner.temp)
+        set_code(session, TRIM_MID, corner.vdd)
+        untrimmed_mv = 1e3 * (dc_reading(session, VREF) - VREF)
+        set_code(session, code, corner.vdd)
+        offset_mv = 1e3 * (dc_reading(session, VREF) - VREF)
+    print(f"trim_code = {code}")
+    print(f"offset_27c_mv = {1e3 * trimmed.offset:.4f}")
+    print(f"untrimmed_mv = {untrimmed_mv:.4f}")
+    print(f"offset_mv = {offset_mv:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, TrimError) as error:
+        print(f"offset failed: {error}", file=sys.stderr)
+        sys.exit(1)
