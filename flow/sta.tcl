@@ -8,7 +8,8 @@ set_propagated_clock [all_clocks]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-puts "setup_worst [sta::worst_slack_cmd max]"
-puts "hold_worst [sta::worst_slack_cmd min]"
+# slack in ns
+puts "setup_worst [expr {[sta::worst_slack_cmd max] * 1e9}]"
+puts "hold_worst [expr {[sta::worst_slack_cmd min] * 1e9}]"
 report_checks -path_delay max -digits 3
 report_checks -path_delay min -digits 3
