@@ -30,7 +30,7 @@ xamp main ref vref t4 t3 t2 t1 t0 vout nbias amp_vdda 0 output_amp
 cload vout 0 10p
 
 .control
-save v(vout) v(main) v(ref) v(vref) i(vamp)
+save v(vout) v(main) v(ref) v(vref) i(vamp) v(nbias) v(xamp.xtrim.sense)
 tran 5n 12u
 let ideal = v(main) - v(ref) + v(vref)
 let fail = 0
@@ -45,6 +45,13 @@ foreach step 1 2 3 4 5 6
     let fail = 1
   end
 end
+* a failed operating point can land far off without an error, so check it
+let trim_error = abs(v(xamp.xtrim.sense) - v(vref))
+if minimum(v(nbias)) < 0.5 or maximum(v(nbias)) > 2 or maximum(trim_error) > 0.02
+  echo bias or trim loop off
+  let fail = 1
+end
+
 let supply = 1e30
 meas tran supply avg i(vamp) from=5.5u to=6u
 if supply > 1e29

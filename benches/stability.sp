@@ -32,12 +32,22 @@ cbreak inn_break inject 1
 vinject inject 0 dc 0 ac 0
 
 .control
-save v(vout) v(main) v(inn_open) v(inn_break) v(vref) v(xamp.xtrim.sense)
+save v(vout) v(main) v(ref) v(vref) v(nbias) v(inn_open) v(inn_break) v(xamp.xtrim.sense)
 let fail = 0
 let amp_pm = 1e30
 let amp_mhz = 1e30
 foreach level 0.3 1.4
   alter vin dc = $level
+
+  * a failed operating point can land far off without an error, so check it
+  op
+  let gate = v(nbias)
+  let trim_error = abs(v(xamp.xtrim.sense) - v(vref))
+  let output_error = abs(v(vout) - (v(main) - v(ref) + v(vref)))
+  if gate < 0.5 or gate > 2 or trim_error > 0.02 or output_error > 0.05
+    echo vin $level: operating point off, nbias $&gate V
+    let fail = 1
+  end
 
   * output amplifier loop gain
   alter vin ac = 0
