@@ -1,0 +1,43 @@
+segtrace noise per sample, estimate from .noise plus kT/C
+.include $ROOT/spice/output_amp.spice
+
+* supplies and bias
+vdda vdda 0 dc {vdd}
+ibias vdda ibias dc 10u
+xbias ibias nbias pbias vdda 0 bias
+
+* input and reference, 50 ohm and 10 ohm sources
+vin vin_src 0 dc 1.2 ac 1
+rin vin_src vin 50
+vref vref_src 0 dc 1.2
+rref vref_src vref 10
+
+* switch drive from the bench, altered between track and hold
+.param track=1
+vphi phi 0 dc {track * vdd}
+vphib phib 0 dc {(1 - track) * vdd}
+
+xsample_main vin hold_main phi phib 0 sampler
+xsample_ref vref hold_ref phi phib 0 sampler
+xfollow hold_main hold_ref out_main out_ref pbias vdda 0 follower_pair
+xamp out_main out_ref vref vdda 0 0 0 0 vout nbias vdda 0 output_amp
+cload vout 0 10p
+
+.control
+* track: gain, and kT/C of one sampler from the whole hold-node noise band
+ac lin 1 1k 1k
+let gain = abs(v(vout))
+noise v(hold_main) vin dec 20 1k 1t
+
+* hold: followers, network and amplifier, 1 kHz to 1 GHz
+alterparam track=0
+reset
+noise v(vout) vin dec 20 1k 1g
+setplot noise4
+let post_hold_uv = onoise_total / ac1.gain * 1e6
+let ktc_uv = sqrt(2) * noise2.onoise_total * 1e6
+let estimate_uv = sqrt(post_hold_uv * post_hold_uv + ktc_uv * ktc_uv)
+print ktc_uv post_hold_uv estimate_uv
+print ac1.gain
+.endc
+.end
