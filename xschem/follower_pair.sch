@@ -1,0 +1,61 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/ipin.sym} -400 -400 0 0 {name=p1 lab=hold_main}
+C {devices/ipin.sym} -400 -360 0 0 {name=p2 lab=hold_ref}
+C {devices/opin.sym} -400 -320 0 0 {name=p3 lab=out_main}
+C {devices/opin.sym} -400 -280 0 0 {name=p4 lab=out_ref}
+C {devices/ipin.sym} -400 -240 0 0 {name=p5 lab=pbias}
+C {devices/iopin.sym} -400 -200 0 0 {name=p6 lab=vdda}
+C {devices/iopin.sym} -400 -160 0 0 {name=p7 lab=vssa}
+T {current sources, 20 fingers of the bias diode, 200 uA each} 0 -420 0 0 0.2 0.2 {}
+T {l=2u as in the bias cell, so the copy holds over the output swing} 0 -400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -300 0 0 {name=MCM l=2u w=80u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=16.4p ad=15.2p ps=96.2u pd=87.6u}
+C {devices/lab_pin.sym} -20 -300 0 0 {name=l1 lab=pbias}
+C {devices/lab_pin.sym} 20 -330 0 0 {name=l2 lab=vdda}
+C {devices/lab_pin.sym} 20 -300 0 0 {name=l3 lab=vdda}
+C {devices/lab_pin.sym} 20 -270 0 0 {name=l4 lab=out_main}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -300 0 0 {name=MCR l=2u w=80u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=16.4p ad=15.2p ps=96.2u pd=87.6u}
+C {devices/lab_pin.sym} 280 -300 0 0 {name=l5 lab=pbias}
+C {devices/lab_pin.sym} 320 -330 0 0 {name=l6 lab=vdda}
+C {devices/lab_pin.sym} 320 -300 0 0 {name=l7 lab=vdda}
+C {devices/lab_pin.sym} 320 -270 0 0 {name=l8 lab=out_ref}
+T {followers, well tied to the source} 0 -120 0 0 0.2 0.2 {}
+T {wide for a low vsg, which keeps the current source in saturation at vin 1.4 V at ss_cold} 0 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MFM l=0.5u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=18.2p ad=15.2p ps=103.64u pd=83.04u}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l9 lab=hold_main}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l10 lab=out_main}
+C {devices/lab_pin.sym} 20 0 0 0 {name=l11 lab=out_main}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l12 lab=vssa}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=MFR l=0.5u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=18.2p ad=15.2p ps=103.64u pd=83.04u}
+C {devices/lab_pin.sym} 280 0 0 0 {name=l13 lab=hold_ref}
+C {devices/lab_pin.sym} 320 -30 0 0 {name=l14 lab=out_ref}
+C {devices/lab_pin.sym} 320 0 0 0 {name=l15 lab=out_ref}
+C {devices/lab_pin.sym} 320 30 0 0 {name=l16 lab=vssa}
+T {estimated wire loads} 700 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 700 -150 0 0 {name=CW1 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 700 -180 0 0 {name=l17 lab=hold_main}
+C {devices/lab_pin.sym} 700 -120 0 0 {name=l18 lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 800 -150 0 0 {name=CW2 model=cparasitic C=3f spiceprefix=X}
+C {devices/lab_pin.sym} 800 -180 0 0 {name=l19 lab=hold_ref}
+C {devices/lab_pin.sym} 800 -120 0 0 {name=l20 lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 900 -150 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 900 -180 0 0 {name=l21 lab=out_main}
+C {devices/lab_pin.sym} 900 -120 0 0 {name=l22 lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 1000 -150 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 1000 -180 0 0 {name=l23 lab=out_ref}
+C {devices/lab_pin.sym} 1000 -120 0 0 {name=l24 lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 1100 -150 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
+C {devices/lab_pin.sym} 1100 -180 0 0 {name=l25 lab=pbias}
+C {devices/lab_pin.sym} 1100 -120 0 0 {name=l26 lab=vssa}
