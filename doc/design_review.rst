@@ -1,0 +1,104 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had no part in it and who worked concrete cases through it. A second reading of the plan added findings 10 to 17. The table keeps each failing case, its severity, the fix, and the bench or run that covers it. Where the covering bench is not met at every corner yet, the row says so, and the open item stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - TRIG high for only 10 ns reset the delay cell on its falling edge, so a 12 ns delay never reached the restoring inverter and every later step read a stale value.
+     - serious
+     - trigger_buffer latches the rising edge and holds the delay cell input until the acquisition pulse has ended.
+     - capture bench with TRIG high 10 ns; trigger bench with TRIG high 10, 25 and 40 ns
+   * - 2
+     - The difference network's draw starved a follower at one end of the input range at ss_cold, which bent the transfer by 8 to 20 mV.
+     - serious
+     - Network resistors of 10 kohm or more at their lowest corner, follower bias at least three times the worst draw, VREF current under 100 uA.
+     - linearity bench at every corner, which prints the smallest follower current
+   * - 3
+     - The half-size dummy took back more charge than the switch left, giving +31 to +80 mV of pedestal at ff, beyond the trim range, with 6 mV of drift.
+     - serious
+     - A replica sampler on VREF with the same phi and phib feeds the replica follower, so pedestal and drift cancel in the difference network.
+     - pedestal bench (no row); offset row with 20 mismatch samples at -40, 27 and 125 C
+   * - 4
+     - The switch sized for ss_cold missed the bandwidth at ss and 125 C with the hold node at cap wcs.
+     - serious
+     - (50 ohm + switch) x hold-node capacitance budgeted to 64 ps at ss, 3.0 V, 125 C and VIN 1.4 V. The track bench reports the lowest of VIN 0.3, 1.2 and 1.4 V.
+     - track bench at every corner and at -40, 27 and 125 C
+   * - 5
+     - A 5 MHz closed loop left 42% of each step after 27.5 ns, 4.3% rms error on its own.
+     - serious
+     - Closed-loop bandwidth of 12 MHz or more at every corner.
+     - stability bench prints closed_loop_mhz; capture rows
+   * - 6
+     - At ss_cold the series PMOS reached its threshold and COUNT wrapped to a plausible small value.
+     - serious
+     - COUNT saturates and raises OVERFLOW. The trim procedure rejects an overflow, a missing DONE and a non-increasing step, and ends the table where the delay leaves the trigger period.
+     - pytest cases for overflow, missing DONE, garbled and non-monotonic readings; counter bench; planted counter fault
+   * - 7
+     - Building the table on the whole macro took about 16 minutes a corner.
+     - serious
+     - The table comes from a deck of the ring, level_down and the counter alone, and the whole macro runs only the capture with the ring off.
+     - capture bench run time, recorded in the README
+   * - 8
+     - Gates that swing the full supply see 3.6 V, above the process figure of 3.3 V at 27 C.
+     - serious as stated, rejected
+     - The kit's IO library uses the same devices from 3.0 to 3.6 V. Gates that swing the full supply use the rated lengths where speed allows. The datasheet states the gate stress.
+     - datasheet (not written yet)
+   * - 9
+     - Reading at the next TRIG edge gave 31 readings from 32 triggers.
+     - minor
+     - One lead-in, 32 samples and one more trigger to read the last, 34 triggers in all.
+     - capture bench
+   * - 10
+     - A latch set by the TRIG level was set again after its clear, or never cleared, when TRIG stayed high past the shortest delay.
+     - serious
+     - A one-shot on the rising TRIG edge sets the latch.
+     - trigger bench rows trigger_pulses_min and trigger_pulses_max at every corner
+   * - 11
+     - A latch that powered up set with the delayed edge high could never be cleared.
+     - serious
+     - sample_pulse clears the latch by a level (D and Dw), without any TRIG edge.
+     - startup bench with TRIG low and high through the ramp, row startup_follow
+   * - 12
+     - Reading VOUT at the next TRIG edge left 5 ns of settling at a 45 ns coarse delay.
+     - serious
+     - VOUT is read 1 ns before the next acquisition pulse, which leaves about 47 ns at every delay.
+     - coarse bench (not built yet)
+   * - 13
+     - A clear asserted on D alone glitched high at the start of every pulse.
+     - serious
+     - The pulse is D and not Dw, the clear is D and Dw.
+     - trigger bench prints the pulse width and the time the latch output spends between 20% and 80% of VDDA
+   * - 14
+     - A slow reset tail of the delay node moved the next edge by 0.4 ns at the last coarse entry at ss_cold.
+     - serious
+     - The node returns within 1 mV of its rail 2 ns after the clear at ss_cold, and the table ends 10 ns before the trigger period.
+     - delay bench repeat_ps at the last point
+   * - 15
+     - A table end placed from typical ring delays lost a trigger on a slow part.
+     - serious
+     - The table ends where the ring-derived delay exceeds the trigger period less 10 ns.
+     - delay bench at every corner; table end in the trim procedure and its pytest case
+   * - 16
+     - The first reading of a capture followed the last trim level, and a latch held by a long table delay leaked a stale edge into the capture.
+     - minor
+     - One discarded lead-in trigger, and TRIG stopped while the ring builds the table.
+     - capture bench (34 triggers)
+   * - 17
+     - The coarse bench read 7 values from 8 triggers, with a settling residual beyond its row.
+     - minor
+     - A lead-in, two triggers at each of the last four entries with the second read, and one more trigger.
+     - coarse bench (not built yet)
+
+Cases of the second review
+--------------------------
+
+Three cases from a later reading of the plan match findings 10, 11 and 12 above. A TRIG pulse longer than the delay setting the latch again is finding 10. A latch powering up set with no reset is finding 11. Long coarse delays leaving VOUT no time to settle is finding 12.
