@@ -23,7 +23,7 @@ rref vref_src vref 10
 * mid capture delay, trim mid-scale, ring off
 vanalog vanalog_src 0 dc 0.5
 ranalog vanalog_src vanalog 1k
-vplage vplage_src 0 dc 0
+vplage vplage_src 0 dc 1.6
 rplage vplage_src vplage 1k
 vtrim4 trim4 0 dc {vdd}
 vtrim3 trim3 0 dc 0

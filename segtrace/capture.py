@@ -15,8 +15,8 @@ from .reconstruct import capture_steps, reconstruct
 from .spice import Corner, Session, SimulationError, run_batch
 from .trim import LineFit, TrimError
 
-CAPTURE_VPLAGE = 0.0
-TABLE_VANALOG = np.linspace(0.0, 1.2, 9)
+CAPTURE_VPLAGE = 1.6
+TABLE_VANALOG = np.linspace(0.0, 1.35, 10)
 TABLE_PERIODS = 3
 SPAN_NS = 12.0
 STEPS = 32

@@ -9,6 +9,8 @@ import math
 
 import numpy as np
 
+from .trim import DelayTable
+
 BOLTZMANN = 1.380649e-23
 
 
@@ -32,7 +34,8 @@ class ProbeModel:
     table_delay_ns: np.ndarray = field(default_factory=lambda: np.array([0.0, 10.0]))
 
     def sampling_time_s(self, vanalog):
-        return (np.interp(vanalog, self.table_vanalog, self.table_delay_ns) + self.path_ns) * 1e-9
+        table = DelayTable(0.0, np.asarray(self.table_vanalog, float), np.asarray(self.table_delay_ns, float))
+        return (table.delay_at(vanalog) + self.path_ns) * 1e-9
 
     def tracked(self, waveform, time_s):
         """The hold node at the sampling instant: the input through the track-mode pole.

@@ -105,23 +105,53 @@ def parse_reading(record):
     return CounterReading(vanalog, **integers)
 
 
+def _pchip_slopes(x, y):
+    """Fritsch-Carlson slopes, so the interpolant never overshoots between entries."""
+    step = np.diff(x)
+    secant = np.diff(y) / step
+    if len(x) == 2:
+        return np.array([secant[0], secant[0]])
+    slopes = np.zeros_like(y)
+    for k in range(1, len(x) - 1):
+        if secant[k - 1] * secant[k] > 0:
+            left, right = 2 * step[k] + step[k - 1], step[k] + 2 * step[k - 1]
+            slopes[k] = (left + right) / (left / secant[k - 1] + right / secant[k])
+    for end, (h0, h1, d0, d1) in ((0, (step[0], step[1], secant[0], secant[1])),
+                                  (-1, (step[-1], step[-2], secant[-1], secant[-2]))):
+        slope = ((2 * h0 + h1) * d0 - h0 * d1) / (h0 + h1)
+        if slope * d0 <= 0:
+            slope = 0.0
+        elif d0 * d1 <= 0 and abs(slope) > 3 * abs(d0):
+            slope = 3 * d0
+        slopes[end] = slope
+    return slopes
+
+
 @dataclass(frozen=True)
 class DelayTable:
+    """Delay against VANALOG, interpolated by a monotone cubic between the ring's entries."""
     vplage: float
     vanalog: np.ndarray
     delay_ns: np.ndarray
 
     def delay_at(self, vanalog):
         vanalog = np.asarray(vanalog, dtype=float)
-        if np.any(vanalog < self.vanalog[0] - 1e-9) or np.any(vanalog > self.vanalog[-1] + 1e-9):
-            raise TrimError(f"VANALOG outside the table's {self.vanalog[0]} to {self.vanalog[-1]} V")
-        return np.interp(vanalog, self.vanalog, self.delay_ns)
+        x, y = self.vanalog, self.delay_ns
+        if np.any(vanalog < x[0] - 1e-9) or np.any(vanalog > x[-1] + 1e-9):
+            raise TrimError(f"VANALOG outside the table's {x[0]} to {x[-1]} V")
+        slopes = _pchip_slopes(x, y)
+        k = np.clip(np.searchsorted(x, vanalog, side="right") - 1, 0, len(x) - 2)
+        h = x[k + 1] - x[k]
+        t = (vanalog - x[k]) / h
+        return ((2 * t ** 3 - 3 * t ** 2 + 1) * y[k] + (t ** 3 - 2 * t ** 2 + t) * h * slopes[k]
+                + (-2 * t ** 3 + 3 * t ** 2) * y[k + 1] + (t ** 3 - t ** 2) * h * slopes[k + 1])
 
     def vanalog_for(self, delay_ns):
         delay_ns = np.asarray(delay_ns, dtype=float)
         if np.any(delay_ns < self.delay_ns[0] - 1e-9) or np.any(delay_ns > self.delay_ns[-1] + 1e-9):
             raise TrimError(f"delay outside the table's {self.delay_ns[0]:.2f} to {self.delay_ns[-1]:.2f} ns")
-        return np.interp(delay_ns, self.delay_ns, self.vanalog)
+        grid = np.linspace(self.vanalog[0], self.vanalog[-1], 4001)
+        return np.interp(delay_ns, self.delay_at(grid), grid)
 
 
 def stage_delay_ns(reading, stages, refclk_ns):

@@ -142,3 +142,15 @@ def test_table_rejects_reading_with_a_field_missing():
     del readings[0]["count"]
     with pytest.raises(TrimError, match="lacks count"):
         build_table(readings, 0.0, 6)
+
+
+def test_table_interpolation_between_sparse_entries():
+    def curve(v):
+        return 8.4 + 5.0 * v + 4.0 * v ** 2 - 1.5 * v ** 3
+
+    vanalog = np.linspace(0.0, 1.35, 10)
+    table = build_table(ring_readings(curve(vanalog), vanalog, periods=7), 1.6, 6)
+    fine = np.linspace(0.0, 1.35, 200)
+    assert np.max(np.abs(table.delay_at(fine) - curve(fine))) < 0.01
+    assert np.all(np.diff(table.delay_at(fine)) > 0)
+    assert table.vanalog_for(curve(0.77)) == pytest.approx(0.77, abs=2e-3)
