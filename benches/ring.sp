@@ -1,5 +1,5 @@
 ring period counted by the ring counter rtl, one delay table entry
-.param vanalog_set=0.3 vplage_set=1.4 periods_set=3
+.param vanalog_set=0.3 vplage_set=1.6 periods_set=3
 .param stages=6
 .param periods_bit2={floor(periods_set/4)}
 .param periods_bit1={floor(periods_set/2)-2*floor(periods_set/4)}
