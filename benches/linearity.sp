@@ -35,9 +35,15 @@ vring ring_en 0 dc 0
 xdut vdda 0 vddd 0 vin vref ibias trig vanalog vplage trim4 trim3 trim2 trim1 trim0 ring_en vout ring_clk segtrace
 cload vout 0 10p
 
+* idle state for the operating point: ring stages high, trigger latch clear, no pulse
+.nodeset v(xdut.xring.stage0)={vdd} v(xdut.xring.stage1)={vdd} v(xdut.xring.stage2)={vdd} v(xdut.xring.stage3)={vdd}
++ v(xdut.xring.stage4)={vdd} v(xdut.xring.stage5)={vdd} v(xdut.xring.stage6)={vdd} v(xdut.ring_out)={vdd}
++ v(xdut.xtrigger.q)=0 v(xdut.xtrigger.q_b)={vdd} v(xdut.start)=0 v(xdut.delayed)=0 v(xdut.clear_b)={vdd}
++ v(xdut.phi)=0 v(xdut.phib)={vdd}
+
 .control
-save v(vout) v(xdut.phi) v(vdda) @n.xdut.xfollow.xmain.nsg13_hv_pmos[ids] @n.xdut.xfollow.xreplica.nsg13_hv_pmos[ids]
-tran 20p 2385n 0 100p
+save v(vout) v(xdut.phi) v(vdda) @n.xdut.xfollow.xmfm.nsg13_hv_pmos[ids] @n.xdut.xfollow.xmfr.nsg13_hv_pmos[ids]
+tran 20p 2435n 0 100p
 
 * last of four samples at each level, read 1 ns before the next pulse
 let level = vector(12) * 0.1 + 0.3
@@ -57,8 +63,8 @@ let slope = mean((level - mean_x) * (reading - mean_y)) / mean((level - mean_x) 
 let deviation = reading - (mean_y + slope * (level - mean_x))
 let deviation_mv = vecmax(abs(deviation)) * 1000
 let gain = slope
-meas tran main_min min @n.xdut.xfollow.xmain.nsg13_hv_pmos[ids]
-meas tran replica_min min @n.xdut.xfollow.xreplica.nsg13_hv_pmos[ids]
+meas tran main_min min @n.xdut.xfollow.xmfm.nsg13_hv_pmos[ids]
+meas tran replica_min min @n.xdut.xfollow.xmfr.nsg13_hv_pmos[ids]
 let currents = vector(2)
 let currents[0] = abs(main_min)
 let currents[1] = abs(replica_min)

@@ -34,6 +34,12 @@ vring ring_en 0 dc 0
 xdut vdda 0 vddd 0 vin vref ibias trig vanalog vplage trim4 trim3 trim2 trim1 trim0 ring_en vout ring_clk segtrace
 cload vout 0 10p
 
+* idle state for the operating point: ring stages high, trigger latch clear, no pulse
+.nodeset v(xdut.xring.stage0)={vdd} v(xdut.xring.stage1)={vdd} v(xdut.xring.stage2)={vdd} v(xdut.xring.stage3)={vdd}
++ v(xdut.xring.stage4)={vdd} v(xdut.xring.stage5)={vdd} v(xdut.xring.stage6)={vdd} v(xdut.ring_out)={vdd}
++ v(xdut.xtrigger.q)=0 v(xdut.xtrigger.q_b)={vdd} v(xdut.start)=0 v(xdut.delayed)=0 v(xdut.clear_b)={vdd}
++ v(xdut.phi)=0 v(xdut.phib)={vdd}
+
 .control
 save v(vout) v(vdda) v(vddd) i(vdda) i(vddd)
 tran 20p 210n 0 100p

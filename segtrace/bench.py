@@ -1,6 +1,7 @@
 """Whole-macro testbench and the trim sequence, shared by the capture, offset and coarse commands."""
 
 import re
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -11,7 +12,7 @@ VREF = 1.2
 TRIGGER_PERIOD_NS = 50.0
 FIRST_TRIGGER_NS = 5.0
 TRIM_LEVELS = (1.0, 1.4)
-TRIM_TRIGGERS = 5
+TRIM_TRIGGERS = 3
 RING_STAGES = 6
 REFCLK_NS = 10.0
 
@@ -65,6 +66,12 @@ rring ring_src ring_en 1k
 
 xdut vdda 0 vddd 0 vin vref ibias trig vanalog vplage trim4 trim3 trim2 trim1 trim0 ring_en vout ring_clk segtrace
 cload vout 0 10p
+
+* idle state for the operating point: ring stages high, trigger latch clear, no pulse
+.nodeset v(xdut.xring.stage0)={corner.vdd} v(xdut.xring.stage1)={corner.vdd} v(xdut.xring.stage2)={corner.vdd} v(xdut.xring.stage3)={corner.vdd}
++ v(xdut.xring.stage4)={corner.vdd} v(xdut.xring.stage5)={corner.vdd} v(xdut.xring.stage6)={corner.vdd} v(xdut.ring_out)={corner.vdd}
++ v(xdut.xtrigger.q)=0 v(xdut.xtrigger.q_b)={corner.vdd} v(xdut.start)=0 v(xdut.delayed)=0 v(xdut.clear_b)={corner.vdd}
++ v(xdut.phi)=0 v(xdut.phib)={corner.vdd}
 """
 
 
@@ -136,14 +143,19 @@ def bench_deck(corner, name, settings=None):
     return deck_text(corner, title, body, assemblies=[])
 
 
-def ring_table(corner, vplage, vanalog_grid, periods):
-    readings = []
-    for index, vanalog in enumerate(vanalog_grid):
-        found = run_batch(corner, f"ring{index}", bench_deck(
-            corner, "ring", {"vanalog_set": vanalog, "vplage_set": vplage, "periods_set": periods}))
-        missing = [key for key in ("count", "overflow", "done") if key not in found]
-        if missing:
-            raise SimulationError(f"ring deck at VANALOG {vanalog} printed no {', '.join(missing)}")
-        readings.append({"vanalog": vanalog, "count": found["count"], "overflow": found["overflow"],
-                         "done": found["done"], "periods": periods})
+def ring_reading(corner, index, vanalog, vplage, periods):
+    found = run_batch(corner, f"ring{index}", bench_deck(
+        corner, "ring", {"vanalog_set": vanalog, "vplage_set": vplage, "periods_set": periods}))
+    missing = [key for key in ("count", "overflow", "done") if key not in found]
+    if missing:
+        raise SimulationError(f"ring deck at VANALOG {vanalog} printed no {', '.join(missing)}")
+    return {"vanalog": vanalog, "count": found["count"], "overflow": found["overflow"],
+            "done": found["done"], "periods": periods}
+
+
+def ring_table(corner, vplage, vanalog_grid, periods, workers=5):
+    """One ring deck a table entry, each a single-threaded ngspice run, several at once."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        readings = list(pool.map(lambda entry: ring_reading(corner, entry[0], entry[1], vplage, periods),
+                                 enumerate(vanalog_grid)))
     return readings, build_table(readings, vplage, RING_STAGES, REFCLK_NS)

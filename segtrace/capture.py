@@ -16,7 +16,7 @@ from .spice import Corner, Session, SimulationError, run_batch
 from .trim import LineFit, TrimError
 
 CAPTURE_VPLAGE = 1.6
-TABLE_VANALOG = np.linspace(0.0, 1.35, 10)
+TABLE_VANALOG = np.linspace(0.0, 1.4, 5)
 TABLE_PERIODS = 3
 SPAN_NS = 12.0
 STEPS = 32

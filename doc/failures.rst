@@ -1,0 +1,40 @@
+Design failures
+===============
+
+Each note gives what failed, where it showed, why, and what changed. Runs are schematic simulations at the typical corner unless the note says otherwise.
+
+sample_pulse width and dummy alignment
+--------------------------------------
+The first sample_pulse made a 3.57 ns pulse, its dummy drive lagged the switch gate by 29 ps and the gate fell in 43 ps, in a loop deck with trigger_buffer. The timer's source node sat at VDDA between pulses and dumped its charge into the timing capacitor at each start, and the slow timer ramp drove a slow predriver chain. The timer current is now steered to VSSA between pulses and three inverters sharpen the ramp, which gives a 2.16 ns pulse, a 31 ps gate fall and 3.4 ps of dummy lag (pedestal bench).
+
+Sampler time constant at ss and 125 C
+-------------------------------------
+The track bench at ss_cold run at 125 C gave 2.11 GHz, a time constant of about 75 ps against the 64 ps budget, because the 30 um switch reaches about 260 ohm there against the 204 ohm estimated. The 2 GHz row is met with little margin. A 40 um switch with a 20 um dummy is the planned change, and it is not made yet.
+
+Operating point of the whole macro
+----------------------------------
+The power deck of the whole macro stopped at its operating point with every node NaN (gmin and source stepping failed), as did the pedestal deck once both samplers were in it. The held nodes and the set-reset latches have no dc path, so the Newton iteration had nothing to settle them. A 100 Gohm shunt on every node ([spice] options) lets the operating point converge, and it droops a held sample by about 0.04 mV in 50 ns.
+
+Output amplifier polarity
+-------------------------
+In the first loop deck the opamp output sat at 3.25 V because the input pair was connected with its sides swapped, which made the loop positive. Swapping the pair fixed it.
+
+Output amplifier phase margin
+-----------------------------
+The first opamp gave 52 degrees at 11 MHz in the loop deck. The 48 um output PMOS gave only 1.2 mS. A 200 um output device and a nulling rsil in series with the Miller capacitor give 63 to 67 degrees at tt over -40 to 125 C (stability bench).
+
+Output amplifier noise and offset
+---------------------------------
+Output noise was 358 uV at 125 C. A wider input pair and a larger Miller capacitor lowered it, but a small PMOS load then gave 14 to 22 mV of systematic offset, which a 56 um by 2 um load brought to about 3 mV (amp bench). An 80 um pair loaded the 10 kohm inverting node with 0.5 pF and cost margin, so the pair uses 1 um length.
+
+Trim DAC loop
+-------------
+The first trim DAC placed its PMOS master inside the V/R loop with a Miller capacitor and gave 33 degrees of margin, because the master's large gate capacitance defeated the pole splitting. An NMOS follower now drives the resistor node, which gives 77 to 79 degrees (stability bench).
+
+Ring counter start on a slow ring
+---------------------------------
+The counter's self-checking bench found no DONE for a 6 us ring period after a 40 ns low pulse on START, because the ring domain samples START only on ring edges and never saw it low. START must stay low for three ring periods before it rises again, and the bench and the table procedure keep that rule. The count itself was right in every case that followed the rule.
+
+Counter outputs at power-up
+---------------------------
+The reset test reported unknown outputs at 1 ns with RST_N low from time zero. The flops take their asynchronous reset on a falling edge of RST_N, which a signal that starts at 0 never gives in Icarus. The test now drives RST_N from unknown to low, as a power-up does, and the outputs are known from that edge on.
