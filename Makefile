@@ -11,12 +11,14 @@ export HOME
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all netlists rtl capture test pytest signoff clean
+.PHONY: all netlists rtl layouts capture test pytest signoff clean
 
-all: netlists rtl
+all: netlists rtl layouts
 
 netlists: $(NETLISTS)
 
@@ -24,6 +26,14 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $< >build/xschem/$*.log 2>&1
 	@test -s $@ || { cat build/xschem/$*.log; rm -f $@; exit 1; }
+
+layouts: $(LAYOUTS)
+
+# each script draws one cell and writes build/layout/CELL.gds, run from the project root
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< >build/layout/$*.log 2>&1 </dev/null
+	@test -s $@ || { tail -n 30 build/layout/$*.log; exit 1; }
 
 rtl: build/rtl/ring_counter.vvp
 
