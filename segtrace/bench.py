@@ -5,7 +5,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from .spice import ROOT, SimulationError, measure, run_batch, deck_text
+from .spice import ROOT, SimulationError, deck_text, measure, run_batch
 from .trim import LineFit, TrimError, build_table, fit_line, trim_bits, trim_code, TRIM_MID
 
 VREF = 1.2
