@@ -30,16 +30,3 @@ T {hold capacitor} 600 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 -150 0 0 {name=CH model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -180 0 0 {name=l9 lab=hold}
 C {devices/lab_pin.sym} 600 -120 0 0 {name=l10 lab=vssa}
-T {estimated wire loads} 900 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 -150 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 900 -180 0 0 {name=l11 lab=vin}
-C {devices/lab_pin.sym} 900 -120 0 0 {name=l12 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 1000 -150 0 0 {name=CW2 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 1000 -180 0 0 {name=l13 lab=hold}
-C {devices/lab_pin.sym} 1000 -120 0 0 {name=l14 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 1100 -150 0 0 {name=CW3 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 1100 -180 0 0 {name=l15 lab=phi}
-C {devices/lab_pin.sym} 1100 -120 0 0 {name=l16 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 1200 -150 0 0 {name=CW4 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 1200 -180 0 0 {name=l17 lab=phib}
-C {devices/lab_pin.sym} 1200 -120 0 0 {name=l18 lab=vssa}
