@@ -16,7 +16,7 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all netlists rtl layouts capture test pytest signoff clean
+.PHONY: all netlists rtl layouts capture plots test pytest signoff clean
 
 all: netlists rtl layouts
 
@@ -46,6 +46,10 @@ build/rtl/ring_counter.vvp: rtl/ring_counter.sv
 capture: all
 	signoff sim signoff/segtrace.toml capture --corner tt --out build/signoff/capture
 	$(PYTHON) -m segtrace.show build/signoff/capture
+
+# datasheet plots, generated from the capture run above
+plots:
+	$(PYTHON) -m segtrace.plots build/signoff/capture
 
 pytest:
 	$(PYTHON) -m pytest -q tests

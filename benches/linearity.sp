@@ -18,7 +18,7 @@ vin vin_src 0 pwl(0 0.3 175n 0.3 176n 0.4 375n 0.4 376n 0.5 575n 0.5 576n 0.6 77
 + 1975n 1.2 1976n 1.3 2175n 1.3 2176n 1.4)
 rin vin_src vin 50
 vref vref_src 0 dc 1.2
-rref vref_src vref 10
+rref vref_src vref 50
 
 * mid capture delay, trim mid-scale, ring off
 vanalog vanalog_src 0 dc 0.5

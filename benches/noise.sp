@@ -10,7 +10,7 @@ xbias ibias nbias pbias vdda 0 bias
 vin vin_src 0 dc 1.2 ac 1
 rin vin_src vin 50
 vref vref_src 0 dc 1.2
-rref vref_src vref 10
+rref vref_src vref 50
 
 * switch drive from the bench, altered between track and hold
 .param track=1

@@ -17,7 +17,7 @@ vdc vin_dc 0 dc 1.2
 vtone vin_src vin_dc sin(0 0.1 100meg)
 rin vin_src vin 50
 vref vref_src 0 dc 1.2
-rref vref_src vref 10
+rref vref_src vref 50
 
 * delay controls at a mid capture step, trim mid-scale, ring off
 vanalog vanalog_src 0 dc 0.5

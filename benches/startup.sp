@@ -19,7 +19,7 @@ rtrig trig_src trig 50
 vin vin_src 0 pwl(0 1.2 1990n 1.2 1990.2n 1.3)
 rin vin_src vin 50
 vref vref_src 0 dc 1.2
-rref vref_src vref 10
+rref vref_src vref 50
 
 * mid capture delay, trim mid-scale, ring off
 vanalog vanalog_src 0 dc 0.5
@@ -55,7 +55,9 @@ while run < 2
   * last time before the VIN step that bias or output leaves its final band
   meas tran pbias_final find v(xdut.pbias) at=1980n
   meas tran nbias_final find v(xdut.nbias) at=1980n
-  meas tran vout_before find v(vout) at=1980n
+  meas tran before_open when v(xdut.phi)=1.5 rise=1 from=1955n
+  let before_at = before_open - 1n
+  meas tran vout_before find v(vout) at=$&before_at
   meas tran vdda_final find v(vdda) at=1980n
   let outside = (abs(v(xdut.pbias) - pbias_final) gt 0.01 * abs(vdda_final - pbias_final))
   let outside = outside + (abs(v(xdut.nbias) - nbias_final) gt 0.01 * nbias_final)

@@ -51,7 +51,7 @@ vdc vin_dc 0 dc {vin}
 vtone vin_src vin_dc sin(0 {amplitude} 100meg 0 0 {phase_deg})
 rin vin_src vin 50
 vref vref_src 0 dc {VREF}
-rref vref_src vref 10
+rref vref_src vref 50
 
 * delay controls, bench DAC through 1 kohm
 vanalog vanalog_src 0 pwl({vanalog_pwl(steps, settle_before_ns)})

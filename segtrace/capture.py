@@ -16,7 +16,7 @@ from .spice import Corner, Session, SimulationError, run_batch
 from .trim import LineFit, TrimError
 
 CAPTURE_VPLAGE = 1.6
-TABLE_VANALOG = np.linspace(0.0, 1.4, 5)
+TABLE_VANALOG = np.linspace(0.2, 1.6, 5)
 TABLE_PERIODS = 3
 SPAN_NS = 12.0
 STEPS = 32
@@ -55,7 +55,8 @@ def main():
     # model from block simulations at this corner, rendered on the same steps with noise off
     track = run_batch(corner, "track", bench_deck(corner, "track"))
     amp = run_batch(corner, "stability", bench_deck(corner, "stability"))
-    path_ns = float(sample_delay_s[1] * 1e9 - table.delay_at(kept[0]))
+    # the tone starts at t = 0 and the trigger period holds whole tone periods
+    path_ns = float(sample_delay_s[1] * 1e9 - table.delay_at(kept[0])) + FIRST_TRIGGER_NS
     model = ProbeModel(
         gain=line.gain, offset=line.offset, vref=VREF,
         bandwidth_hz=track["bandwidth_ghz"] * 1e9,
