@@ -43,19 +43,3 @@ C {devices/lab_pin.sym} 280 0 0 0 {name=l13 lab=hold_ref}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l14 lab=out_ref}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l15 lab=out_ref}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l16 lab=vssa}
-T {estimated wire loads} 700 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 700 -150 0 0 {name=CW1 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 700 -180 0 0 {name=l17 lab=hold_main}
-C {devices/lab_pin.sym} 700 -120 0 0 {name=l18 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 800 -150 0 0 {name=CW2 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 800 -180 0 0 {name=l19 lab=hold_ref}
-C {devices/lab_pin.sym} 800 -120 0 0 {name=l20 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 900 -150 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 900 -180 0 0 {name=l21 lab=out_main}
-C {devices/lab_pin.sym} 900 -120 0 0 {name=l22 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 1000 -150 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1000 -180 0 0 {name=l23 lab=out_ref}
-C {devices/lab_pin.sym} 1000 -120 0 0 {name=l24 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 1100 -150 0 0 {name=CW5 model=cparasitic C=5f spiceprefix=X}
-C {devices/lab_pin.sym} 1100 -180 0 0 {name=l25 lab=pbias}
-C {devices/lab_pin.sym} 1100 -120 0 0 {name=l26 lab=vssa}
