@@ -1,0 +1,108 @@
+segtrace datasheet
+==================
+
+segtrace samples a 1.2 V core supply once per trigger and moves the sampling instant by a programmable delay from trigger to trigger, so that a slow output traces one period of a repeated fast event. A production trim of gain, offset and delay makes the reconstructed volts and picoseconds traceable. Every figure below is from a schematic simulation, except where a row says extracted layout, and each names the run that produced it.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Range
+     - Function
+   * - VDDA, VSSA
+     - supply
+     - 3.0 to 3.6 V
+     - isolated analog supply
+   * - VDDD, VSSD
+     - supply
+     - 1.08 to 1.32 V
+     - level shifter and counter
+   * - VIN
+     - input
+     - 0.3 to 1.4 V
+     - probed node
+   * - VREF
+     - input
+     - 1.2 V
+     - replica sampler input and difference network reference
+   * - IBIAS
+     - input
+     - 10 uA into the pin
+     - bias reference
+   * - TRIG
+     - input
+     - VDDA logic
+     - one sample per rising edge, any high time
+   * - VANALOG
+     - input
+     - 0 to VDDA - 0.9 V
+     - fine delay, through the bench DAC's 1 kohm
+   * - VPLAGE
+     - input
+     - 0 to VDDA
+     - delay range (1.6 V capture, 1.2 V coarse)
+   * - TRIM[4:0]
+     - input
+     - VDDA logic
+     - offset code, 16 is mid-scale, 1.90 mV a step
+   * - RING_EN
+     - input
+     - VDDA logic
+     - ring oscillator on, for the delay table only
+   * - VOUT
+     - output
+     - 0.3 to 1.4 V
+     - held sample into 10 pF
+   * - RING_CLK
+     - output
+     - VDDD logic
+     - ring oscillator through level_down, to the counter
+   * - REFCLK, RST_N, START, PERIODS[2:0]
+     - input
+     - VDDD logic
+     - counter clock (100 MHz), reset, start, log2 of ring periods minus 3
+   * - COUNT[15:0], OVERFLOW, DONE
+     - output
+     - VDDD logic
+     - REFCLK cycles over 2^(PERIODS+3) ring periods, saturated, valid
+
+Operation
+---------
+
+A rising TRIG edge sets the trigger latch through a one-shot, so a TRIG pulse of any width gives exactly one sample. The delay cell stretches the latched edge by d(VANALOG, VPLAGE), sample_pulse opens both samplers for about 2.1 ns, and the falling edge of that pulse is the sampling instant. The latch is cleared by a level from sample_pulse, so a latch that powers up set is cleared without a TRIG edge.
+
+VOUT holds the sample until the next acquisition pulse and is read 1 ns before that pulse opens, which leaves about 47 ns of settling at every delay. A capture uses one discarded lead-in trigger, then 32 samples, then one more trigger to read the last. VANALOG must settle before each trigger. At long coarse delays it can only move a few nanoseconds ahead of the trigger, so two triggers are spent on each setting and the second is read.
+
+The delay table is built with TRIG stopped and RING_EN high. The counter counts REFCLK cycles over 2^(PERIODS+3) ring periods, and the stage delay is COUNT x 10 ns / 2^(PERIODS+3) / 6. PERIODS = 3 gives 26 ps a count. START must stay low for at least three ring periods before it rises again, because the ring domain samples it on ring edges. The table ends at the first VANALOG whose ring-derived delay exceeds the trigger period less 10 ns.
+
+Trim
+----
+
+The trim procedure (segtrace.trim) applies VIN = 1.0 V and 1.4 V at code 16 and 27 C, fits VOUT = g (VIN - VREF) + VREF + o, sets the code 16 - round(o / 1.90 mV) and checks the offset once at 1.2 V. It rejects a garbled counter reading, an OVERFLOW, a missing DONE and a table step that does not increase. Reconstruction (segtrace.reconstruct) places the readings on the table's time axis by a monotone cubic through the entries, removes g and o, and fits the 100 MHz tone.
+
+Application notes
+-----------------
+
+- The pedestal of each sampler depends on the impedance of its source at the switch's edge rate. VREF must be driven like VIN (the benches use 50 ohm for both). With VREF behind 10 ohm and VIN behind 50 ohm, the untrimmed offset at tt grew from about -4 mV to about -20 mV (offset bench at tt, 27 C, two mismatch samples each).
+- Every hv gate that swings the full supply sees up to 3.6 V, above the process specification's 3.3 V maximum at 27 C. The kit's IO library uses the same devices from 3.0 to 3.6 V, and segtrace takes 3.6 V as the top of their operating range. Those gates use the rated lengths (NMOS 0.6 um, PMOS 0.5 um) except in the sampler switch and the pulse drivers, which use 0.45 um for speed. No simulation checks the voltage across devices.
+- The drawn sampler couples 2.5 fF from VIN to the hold node through its interleaved source and drain stripes, so about 1% of VIN at 100 MHz reaches the held sample in hold (extracted sampler, scratch .ac at tt).
+
+Results
+-------
+
+Results are filled in from the runs named in the README's table of results.
+
+Plots
+-----
+
+.. image:: capture_tt.png
+
+Reconstructed 100 MHz tone at tt, 27 C, with the model on the same steps (capture bench, schematic, run of the capture command at tt).
+
+.. image:: table_tt.png
+
+Delay table from the ring and counter at VPLAGE 1.6 V, tt (same run).
