@@ -99,28 +99,3 @@ C {devices/lab_pin.sym} 1180 -50 0 0 {name=l43 lab=ramp}
 C {devices/lab_pin.sym} 1220 -80 0 0 {name=l44 lab=out}
 C {devices/lab_pin.sym} 1220 -50 0 0 {name=l45 lab=vssa}
 C {devices/lab_pin.sym} 1220 -20 0 0 {name=l46 lab=vssa}
-T {estimated wire loads} 1400 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 0 0 0 {name=CW1 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 1400 -30 0 0 {name=l47 lab=in}
-C {devices/lab_pin.sym} 1400 30 0 0 {name=l48 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 1500 0 0 0 {name=CW2 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 1500 -30 0 0 {name=l49 lab=in_b}
-C {devices/lab_pin.sym} 1500 30 0 0 {name=l50 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 1600 0 0 0 {name=CW3 model=cparasitic C=4f spiceprefix=X}
-C {devices/lab_pin.sym} 1600 -30 0 0 {name=l51 lab=in_buf}
-C {devices/lab_pin.sym} 1600 30 0 0 {name=l52 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 1700 0 0 0 {name=CW4 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 1700 -30 0 0 {name=l53 lab=ramp}
-C {devices/lab_pin.sym} 1700 30 0 0 {name=l54 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 1800 0 0 0 {name=CW5 model=cparasitic C=1f spiceprefix=X}
-C {devices/lab_pin.sym} 1800 -30 0 0 {name=l55 lab=tail}
-C {devices/lab_pin.sym} 1800 30 0 0 {name=l56 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 1900 0 0 0 {name=CW6 model=cparasitic C=3f spiceprefix=X}
-C {devices/lab_pin.sym} 1900 -30 0 0 {name=l57 lab=out}
-C {devices/lab_pin.sym} 1900 30 0 0 {name=l58 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 2000 0 0 0 {name=CW7 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 2000 -30 0 0 {name=l59 lab=vanalog}
-C {devices/lab_pin.sym} 2000 30 0 0 {name=l60 lab=vssa}
-C {sg13g2_pr/cap_cpara.sym} 2100 0 0 0 {name=CW8 model=cparasitic C=2f spiceprefix=X}
-C {devices/lab_pin.sym} 2100 -30 0 0 {name=l61 lab=vplage}
-C {devices/lab_pin.sym} 2100 30 0 0 {name=l62 lab=vssa}
