@@ -3,7 +3,8 @@ segtrace start-up, supply ramp with TRIG low and with TRIG high
 .include $ROOT/spice/ring_osc.spice
 .include $ROOT/spice/segtrace.spice
 
-* VDDA ramps over 0.5 us with IBIAS already running
+* VDDA ramps over 0.5 us with IBIAS already running; the operating point at zero supply
+* is the power-up state
 .param trig_high=0
 vdda vdda 0 pwl(0 0 500n {vdd})
 vddd vddd 0 pwl(0 0 500n {vddd})
@@ -36,11 +37,6 @@ vring ring_en 0 dc 0
 xdut vdda 0 vddd 0 vin vref ibias trig vanalog vplage trim4 trim3 trim2 trim1 trim0 ring_en vout ring_clk segtrace
 cload vout 0 10p
 
-* idle state for the operating point: ring stages high, trigger latch clear, no pulse
-.nodeset v(xdut.xring.stage0)={vdd} v(xdut.xring.stage1)={vdd} v(xdut.xring.stage2)={vdd} v(xdut.xring.stage3)={vdd}
-+ v(xdut.xring.stage4)={vdd} v(xdut.xring.stage5)={vdd} v(xdut.xring.stage6)={vdd} v(xdut.ring_out)={vdd}
-+ v(xdut.xtrigger.q)=0 v(xdut.xtrigger.q_b)={vdd} v(xdut.start)=0 v(xdut.delayed)=0 v(xdut.clear_b)={vdd}
-+ v(xdut.phi)=0 v(xdut.phib)={vdd}
 
 .control
 save v(vout) v(vdda) v(xdut.phi) v(xdut.pbias) v(xdut.nbias)
@@ -50,7 +46,7 @@ let run = 0
 while run < 2
   alterparam trig_high=$&run
   reset
-  tran 50p 2530n 0 200p uic
+  tran 50p 2530n 0 200p
 
   * last time before the VIN step that bias or output leaves its final band
   meas tran pbias_final find v(xdut.pbias) at=1980n

@@ -94,7 +94,7 @@ Application notes
 Results
 -------
 
-Results are filled in from the runs named in the README's table of results.
+The table of results, with the run that made each figure, is kept in the README, so that it is written once. The figures there hold at tt, ss_cold and ff_hot unless a row says otherwise.
 
 Plots
 -----

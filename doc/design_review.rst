@@ -51,7 +51,7 @@ The plan was reviewed before design work by readers who had no part in it and wh
      - Gates that swing the full supply see 3.6 V, above the process figure of 3.3 V at 27 C.
      - serious as stated, rejected
      - The kit's IO library uses the same devices from 3.0 to 3.6 V. Gates that swing the full supply use the rated lengths where speed allows. The datasheet states the gate stress.
-     - datasheet (not written yet)
+     - datasheet, application notes
    * - 9
      - Reading at the next TRIG edge gave 31 readings from 32 triggers.
      - minor
@@ -71,7 +71,7 @@ The plan was reviewed before design work by readers who had no part in it and wh
      - Reading VOUT at the next TRIG edge left 5 ns of settling at a 45 ns coarse delay.
      - serious
      - VOUT is read 1 ns before the next acquisition pulse, which leaves about 47 ns at every delay.
-     - coarse bench (not built yet)
+     - coarse bench at tt (0.44% of pk-pk in the whole run); slow and fast corners not run yet
    * - 13
      - A clear asserted on D alone glitched high at the start of every pulse.
      - serious
@@ -96,7 +96,7 @@ The plan was reviewed before design work by readers who had no part in it and wh
      - The coarse bench read 7 values from 8 triggers, with a settling residual beyond its row.
      - minor
      - A lead-in, two triggers at each of the last four entries with the second read, and one more trigger.
-     - coarse bench (not built yet)
+     - coarse bench at tt
 
 Cases of the second review
 --------------------------

@@ -38,3 +38,35 @@ The counter's self-checking bench found no DONE for a 6 us ring period after a 4
 Counter outputs at power-up
 ---------------------------
 The reset test reported unknown outputs at 1 ns with RST_N low from time zero. The flops take their asynchronous reset on a falling edge of RST_N, which a signal that starts at 0 never gives in Icarus. The test now drives RST_N from unknown to low, as a power-up does, and the outputs are known from that edge on.
+
+Delay cell latched in its first cut
+-----------------------------------
+With the series PMOS and the parallel NMOS discharging into the input inverter's output, and the reset PMOS gated from the inverted input, the ramp stayed at 2.97 V and no output edge came at VANALOG 0 or 0.3 V (scratch sweep). The reset PMOS drove current through the series PMOS into the inverter's small NMOS and held its own gate low. The series devices now discharge into a tail switched by a second inverter, so the input inverter drives only gates.
+
+Delay cell reset tail
+---------------------
+At VANALOG 2.4 V the ramp took 2.26 ns to return after the fast edge, against about 1.07 ns elsewhere, because the floating tail was recharged through the barely conducting series PMOS. A 1 um tail reset PMOS and a wider reset PMOS bring it to 0.88 to 1.04 ns, and the delay bench's second trigger at the last coarse point repeats the first within 1.4 ps at every corner.
+
+Ring counter deck
+-----------------
+The first ring deck never counted: RST_N low from time zero with no ring clock left the ring-domain flops unknown, and the bridges' unknown band clocked the RTL twice per edge. RST_N now falls at 2.5 ns, and the bridges use one threshold. The chain of delay cells also needed nodesets on its stages for the operating point with RING_EN low, which the macro decks now carry too.
+
+Offset set by the VREF source
+-----------------------------
+With VREF behind 10 ohm and VIN behind 50 ohm the untrimmed offset at tt was about -20 mV and the trim used code 28 of 31 (offset bench, two mismatch samples). The pedestal of each sampler depends on its source impedance at the gate's edge rate, so the two samplers no longer cancelled. The benches now drive VREF through 50 ohm like VIN, which gives -1 to -7 mV before trim, and the datasheet states the rule.
+
+Start-up deck from zero initial conditions
+------------------------------------------
+The startup deck started its transient with uic and stopped at 0.5 ps with 'timestep too small' at the dummy driver of sample_pulse at tt and ff_hot in the whole run. With the supplies at 0 V at time zero, the operating point itself is the power-up state, so the deck now starts from it without uic or nodesets.
+
+Sampler layout coupling
+-----------------------
+The first clean sampler layout coupled 5.2 fF from VIN to the hold node, because the generator's metal2 ran the full height of every stripe and the hold bus crossed the VIN stripes. Metal2 now covers only the hold half of the hold stripes and the VIN half of the VIN stripes, which leaves 2.5 fF. About 1% of VIN at 100 MHz still reaches the held node (extracted sampler, scratch .ac).
+
+Layout rules met in the drawn cells
+-----------------------------------
+The follower pair's first layout had gate contacts at one end only and gave 70 pSD.i errors where the implant covered the open gate end by 0.22 um. The delay cell's first layout failed V1.c and M1.e where the gate pads' metal1 could not enclose a via and a rail merged into a guard ring. Both now contact every gate at both ends, and the rails join the rings only at their corners.
+
+Model at ff_hot
+---------------
+The model and the transistors differ by 5.97 mV rms at ff_hot against the 4 mV row, while tt and ss_cold give 0.90 and 1.51 mV (whole run). The cause is not analysed yet. The residual at tt comes mostly from the ring table's timing near the start of the capture, so the table's accuracy at the fast corner is the first suspect.
