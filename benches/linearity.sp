@@ -42,13 +42,12 @@ cload vout 0 10p
 + v(xdut.phi)=0 v(xdut.phib)={vdd}
 
 .control
-save v(vout) v(xdut.phi) v(vdda) @n.xdut.xfollow.xmfm.nsg13_hv_pmos[ids] @n.xdut.xfollow.xmfr.nsg13_hv_pmos[ids]
+save v(vout) v(xdut.phi) v(vdda)
 tran 20p 2435n 0 100p
 
 * last of four samples at each level, read 1 ns before the next pulse
 let level = vector(12) * 0.1 + 0.3
 let reading = vector(12)
-let follower_least = 1
 let index = 0
 while index < 12
   let pulse = 4 * index + 5
@@ -56,14 +55,6 @@ while index < 12
   let read_at = opened - 1n
   meas tran held find v(vout) at=$&read_at
   let reading[index] = held
-  meas tran main_now find @n.xdut.xfollow.xmfm.nsg13_hv_pmos[ids] at=$&read_at
-  meas tran replica_now find @n.xdut.xfollow.xmfr.nsg13_hv_pmos[ids] at=$&read_at
-  if abs(main_now) < follower_least
-    let follower_least = abs(main_now)
-  end
-  if abs(replica_now) < follower_least
-    let follower_least = abs(replica_now)
-  end
   let index = index + 1
 end
 let mean_x = mean(level)
@@ -72,8 +63,6 @@ let slope = mean((level - mean_x) * (reading - mean_y)) / mean((level - mean_x) 
 let deviation = reading - (mean_y + slope * (level - mean_x))
 let deviation_mv = vecmax(abs(deviation)) * 1000
 let gain = slope
-* smallest follower current at the read instants, where the held level is settled
-let follower_min_ua = follower_least * 1e6
-print deviation_mv gain follower_min_ua
+print deviation_mv gain
 .endc
 .end

@@ -69,4 +69,8 @@ The follower pair's first layout had gate contacts at one end only and gave 70 p
 
 Model at ff_hot
 ---------------
-The model and the transistors differ by 5.97 mV rms at ff_hot against the 4 mV row, while tt and ss_cold give 0.90 and 1.51 mV (whole run). The cause is not analysed yet. The residual at tt comes mostly from the ring table's timing near the start of the capture, so the table's accuracy at the fast corner is the first suspect.
+The model and the transistors differ by 5.97 mV rms at ff_hot against the 4 mV row, while tt and ss_cold give 0.90 and 1.51 mV (whole run), and 7.00 mV at ff_hot once all three drawn cells were extracted (CI run). The cause is not analysed yet. The residual at tt comes mostly from the ring table's timing near the start of the capture, so the table's accuracy at the fast corner is the first suspect.
+
+Linearity probe on the extracted follower pair
+----------------------------------------------
+Once the follower pair was simulated from its layout, the linearity deck gave no value at any corner (CI run on commit 7355be5), because it read the follower currents by device name and the extracted netlist renumbers the devices. The probe was removed, so the deck prints the deviation and the gain only, and the smallest follower current stays open in signoff/pending.

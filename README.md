@@ -34,28 +34,30 @@ Figures from one whole `signoff run signoff/segtrace.toml` on the project at com
 
 | Row | Limit | Result | Source |
 |---|---|---|---|
-| Reconstructed amplitude after trim | 0.95 to 1.05 | 0.993 to 1.006 | schematic, extracted sampler |
-| RMS error of the 100 MHz capture | 3% of pk-pk | 0.09% to 0.82% | schematic, extracted sampler |
+| Reconstructed amplitude after trim | 0.95 to 1.05 | 0.993 to 1.006; 0.993 to 0.998 in the CI run | schematic, extracted sampler; CI run with all drawn cells extracted |
+| RMS error of the 100 MHz capture | 3% of pk-pk | 0.09% to 0.82%; 0.33% to 0.82% in the CI run | schematic, extracted sampler; CI run with all drawn cells extracted |
 | Capture span | 10 ns | 12.0 ns | schematic, extracted sampler |
 | Track bandwidth | 2 GHz | 2.09 GHz (ss_cold at 125 C) to 5.04 GHz | schematic, extracted sampler |
 | Noise per sample at 125 C (estimate from .noise plus kT/C) | 400 uV | 380 to 399 uV | schematic |
 | Offset after 27 C trim, 20 mismatch samples at -40, 27, 125 C | +/-10 mV | met in all 60 runs (about -3 mV at -40 C) | schematic, extracted sampler |
 | Offset before trim, same runs | reported | -16.6 to 8.6 mV | schematic, extracted sampler |
 | Deviation from the best-fit line, 0.3 to 1.4 V | 8 mV | 1.3 to 3.9 mV | schematic, extracted sampler |
-| Smallest follower current at a read instant | reported | 153 uA (ss_cold) | schematic, extracted sampler |
+| Smallest follower current at a read instant | reported | 153 uA (ss_cold); not printed since the follower pair is extracted | schematic, extracted sampler |
 | Monotonic delay span at VPLAGE 1.2 V | 20 ns | 23.1 ns (ss_cold) to 32.5 ns | schematic |
 | Second trigger at the last coarse point | reported | 0.5 to 1.4 ps from the first | schematic |
 | Power capturing at tt, 3.3 V | 6 mW | 3.32 mW | schematic, extracted sampler |
 | Output amplifier phase margin | 50 deg | 57.8 deg (ff_hot, -40 C) and up; trim loop 76 deg and up | schematic |
 | Closed-loop bandwidth | reported | 13.3 to 26.5 MHz | schematic |
 | Start-up, supply ramp to bias and output settled | 5 us | 1.04 us at tt (ss_cold met in the same run) | schematic, run "lead_startup" after the deck's fix |
-| Model against transistors, rms | 4 mV | 0.90 (tt), 1.51 (ss_cold), 5.97 mV (ff_hot, not met) | model against schematic |
+| Model against transistors, rms | 4 mV | 0.90 (tt), 1.51 (ss_cold), 5.97 mV (ff_hot, not met); 0.90, 1.78 and 7.00 mV in the CI run with all drawn cells extracted | model against schematic and extracted cells |
 | One acquisition pulse per TRIG edge, high 10, 25, 40 ns | exactly 1 | 1 at every corner, pulse 2.03 to 2.11 ns | schematic |
 | VOUT at the last four coarse entries (tt) | 3% of pk-pk | 0.44% (last entry 36.5 ns) | schematic, extracted sampler |
 | Counter bench and reset test | 0 failures | 0 | RTL in Icarus |
 | Counter flow, slow and fast with 5% derate | slack 0 ns, no route violation | setup 1.93 ns, hold 0.08 ns, 0 violations | routed layout |
 
-The drawn cells pass their own configurations (signoff/sampler.toml, follower_pair.toml, delay_cell.toml) with DRC clean, LVS matched and one extracted row each. What is not met is listed in signoff/pending. The last CI run's time is recorded below.
+The drawn cells pass their own configurations (signoff/sampler.toml, follower_pair.toml, delay_cell.toml) with DRC clean, LVS matched and one extracted row each. What is not met is listed in signoff/pending.
+
+The last .ci/run on a clean clone (commit 7355be5, empty HOME, 8 cores) took 3815 s, over the 30-minute aim. It failed on one bench: the linearity deck probed the follower devices by name, and the extracted follower pair renumbers them. The probe was removed after that run, and the linearity bench alone was rerun at tt; the whole CI was not run again.
 
 ![capture at tt](doc/capture_tt.png)
 
