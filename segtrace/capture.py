@@ -2,7 +2,6 @@
 
 import json
 import math
-import sys
 
 import numpy as np
 
@@ -12,8 +11,7 @@ from .bench import (
 )
 from .model import ProbeModel, tone
 from .reconstruct import capture_steps, reconstruct
-from .spice import Corner, Session, SimulationError, run_batch
-from .trim import LineFit, TrimError
+from .spice import Corner, Session, run_batch, run_command
 
 CAPTURE_VPLAGE = 1.6
 TABLE_VANALOG = np.linspace(0.2, 1.6, 5)
@@ -81,8 +79,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, TrimError) as error:
-        print(f"capture failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_command(main, "capture")

@@ -1,7 +1,6 @@
 """Coarse bench: VOUT read at the last entries of the coarse table, against the input at each sample."""
 
 import math
-import sys
 
 import numpy as np
 
@@ -9,7 +8,7 @@ from .bench import (
     FIRST_TRIGGER_NS, TRIGGER_PERIOD_NS, VREF, macro_body, ring_table, set_temperature, transient,
     trim_at_27,
 )
-from .spice import Corner, Session, SimulationError, measure
+from .spice import Corner, Session, measure, run_command
 from .trim import TrimError
 
 COARSE_VPLAGE = 1.2
@@ -54,8 +53,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, TrimError) as error:
-        print(f"coarse failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_command(main, "coarse")

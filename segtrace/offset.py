@@ -1,13 +1,11 @@
 """Offset bench: trim at 27 C, then the offset at the run's temperature in the same session."""
 
-import sys
-
 import numpy as np
 
 from .bench import VREF, dc_reading, macro_body, set_code, set_temperature, trim_at_27
 from .capture import CAPTURE_VPLAGE
-from .spice import Corner, Session, SimulationError
-from .trim import TRIM_MID, TrimError
+from .spice import Corner, Session, run_command
+from .trim import TRIM_MID
 
 # a mid capture step; the delay does not matter at a DC input
 VANALOG = 0.5
@@ -31,8 +29,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, TrimError) as error:
-        print(f"offset failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_command(main, "offset")

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -18,6 +19,17 @@ _MARK = "@@segtrace@@"
 
 class SimulationError(RuntimeError):
     pass
+
+
+def run_command(main, name):
+    """Entry point of a command bench: a failed simulation or trim exits non-zero with its reason."""
+    from .trim import TrimError
+
+    try:
+        main()
+    except (SimulationError, TrimError) as error:
+        print(f"{name} failed: {error}", file=sys.stderr)
+        sys.exit(1)
 
 
 class Corner:
