@@ -34,14 +34,25 @@ xsample_ref vref hold_ref phi phib 0 sampler
 xwire_main hold_main 0 cparasitic C=5f
 xwire_ref hold_ref 0 cparasitic C=5f
 
+* followers on the same pbias as the pulse timer, each output into the network's 2R
+xfollow hold_main hold_ref out_main out_ref pbias vdda 0 follower_pair
+xnet_main out_main vref 0 rsil w=0.5u l=2850u b=0 m=1
+xnet_ref out_ref vref 0 rsil w=0.5u l=2850u b=0 m=1
+
 .nodeset v(xtrigger.q)=0 v(xtrigger.q_b)={vdd} v(start)=0 v(delayed)=0 v(clear_b)={vdd} v(phi)=0 v(phib)={vdd}
 
 .control
 save v(phi)
 let half = half_supply
 let pulse = leadin_count + 1
-let t_stop = (5 + 50 * leadin_count + 45) * 1e-9
-tran 10p $&t_stop 0 50p
+let last = 7
+if leadin_count > last
+  let last = leadin_count
+end
+let t_stop = (5 + 50 * last + 45) * 1e-9
+
+* steps as in the capture's transient, so the latency carries the same step error
+tran 20p $&t_stop 0 100p
 
 * gate fall of the first kept trigger against the start of its TRIG edge
 let closed = -1
@@ -51,6 +62,16 @@ if closed > 0
   print sample_delay_ns
 else
   echo no pulse closed, no figure printed
+end
+
+* the same against the eighth trigger, which has settled
+let eighth = -1
+meas tran eighth when v(phi)=$&half fall=8
+if closed > 0 and eighth > 0
+  let first_shift_ps = (closed - eighth) * 1e12 - 50000 * (leadin_count - 7)
+  print first_shift_ps
+else
+  echo no eighth pulse closed, no first_shift_ps printed
 end
 .endc
 .end

@@ -25,17 +25,17 @@ C {devices/lab_pin.sym} 100 270 0 0 {name=l21 lab=nbias}
 C {devices/lab_pin.sym} 100 330 0 0 {name=l22 lab=vssa}
 C {devices/lab_pin.sym} 20 100 0 0 {name=l3 lab=vssa}
 C {devices/lab_pin.sym} 20 130 0 0 {name=l4 lab=vssa}
-T {pbias made from a copy of the reference} 200 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 100 0 0 {name=MN1 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+T {pbias diode at eight times the reference current to settle the followers' kick before the next trigger} 200 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 100 0 0 {name=MN1 l=2u w=16u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=3.64p ad=3.04p ps=23.64u pd=19.04u}
 C {devices/lab_pin.sym} 280 100 0 0 {name=l5 lab=nbias}
 C {devices/lab_pin.sym} 320 70 0 0 {name=l6 lab=pbias}
 C {devices/lab_pin.sym} 320 100 0 0 {name=l7 lab=vssa}
 C {devices/lab_pin.sym} 320 130 0 0 {name=l8 lab=vssa}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 -100 0 0 {name=MP0 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -100 0 0 {name=MP0 l=2u w=32u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+as=7.28p ad=6.08p ps=43.64u pd=35.04u}
 C {devices/lab_pin.sym} 280 -100 0 0 {name=l9 lab=pbias}
 C {devices/lab_pin.sym} 320 -130 0 0 {name=l10 lab=vdda}
 C {devices/lab_pin.sym} 320 -100 0 0 {name=l11 lab=vdda}
