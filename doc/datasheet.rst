@@ -100,7 +100,7 @@ The model (segtrace.model) renders what the probe reads for any repeated input. 
      - the probe path samples and holds 1.1, 1.2 and 1.3 V through sample_pulse with the 27 C trim code, at the run's temperature, and the second sample of each level is read
    * - latency
      - latency
-     - trigger_buffer, delay_cell and sample_pulse with both samplers, gate fall of the first kept trigger after the capture's lead-in, less the table's delay there
+     - trigger_buffer, delay_cell and sample_pulse with both samplers and the follower pair on pbias, eight triggers; gate fall of the first kept trigger after the capture's lead-in, less the table's delay there, and that instant against the eighth trigger's (first_shift_ps)
    * - track pole
      - track
      - -3 dB frequency at VIN 1.2 V

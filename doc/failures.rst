@@ -110,3 +110,7 @@ A 1 ns maximum step cut a reading run's CPU by about 15% but opened the pulse 0.
 Two triggers for a trim level
 -----------------------------
 At ff_hot and 125 C, trim levels read after two triggers were still 0.59 and 0.37 mV from their settled values, a 0.24% gain error in the fit, because of a slow tail after the first sample from the operating point. The trim levels keep three triggers, and only readings at VREF, which start near their settled value, use two.
+
+Pulse drift after the first sample
+----------------------------------
+The first sampling instants of a capture sat 56 to 61 ps late with one lead-in at every corner (latency deck with the follower pair on pbias, first_shift_ps at tt, ss_cold and ff_hot, VANALOG 0.2 and 1.6 V), and the first kept step of a whole capture came 63 ps short at tt. The first sample lifts the follower outputs by about 1.1 V, and the drain-gate charge of their current sources kicked the shared pbias line by about 20 mV. The 10 uA pbias diode took some 30 ns to recover, so the pulse timer on the same line ran slow over the next triggers. The pbias diode now runs at eight times the reference current at the same voltage, which brings first_shift_ps within 0.4 ps at every corner and leaves every pbias branch current unchanged within 0.03 mV of gate voltage.

@@ -84,6 +84,20 @@ cload vout 0 10p
 """
 
 
+def timing_error_ps(sampled_ns, table_ns):
+    """Largest departure of the sampling instants from their table times after the best constant.
+
+    The constant is the midrange of the differences, which minimises the largest departure."""
+    sampled_ns = np.asarray(sampled_ns, dtype=float)
+    table_ns = np.asarray(table_ns, dtype=float)
+    if sampled_ns.shape != table_ns.shape or sampled_ns.size < 2:
+        raise SimulationError(f"{sampled_ns.size} sampling instants for {table_ns.size} table times")
+    if not (np.all(np.isfinite(sampled_ns)) and np.all(np.isfinite(table_ns))):
+        raise SimulationError("a sampling instant or table time is not finite")
+    departure = sampled_ns - table_ns
+    return 1e3 * float(departure.max() - departure.min()) / 2
+
+
 def set_code(session, code, vdd):
     for index, bit in enumerate(trim_bits(code)):
         session.command(f"alter vtrim{4 - index} dc = {bit * vdd}")

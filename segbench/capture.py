@@ -11,7 +11,7 @@ from segtrace.model import ProbeModel, tone
 from segtrace.reconstruct import capture_steps, reconstruct
 from .bench import (
     FIRST_TRIGGER_NS, TRIGGER_PERIOD_NS, VREF, bench_deck, macro_body, measure, ring_table,
-    set_temperature, transient, trim_at_27,
+    set_temperature, timing_error_ps, transient, trim_at_27,
 )
 from .spice import Corner, Session, SimulationError, run_batch, run_command
 
@@ -66,14 +66,14 @@ def block_model(corner, code, table, first_vanalog):
 
     gain, offset_mv, bend = require(found["transfer"], "transfer", "transfer_gain", "transfer_offset_mv",
                                     "transfer_bend")
-    (sample_delay_ns,) = require(found["latency"], "latency", "sample_delay_ns")
+    sample_delay_ns, first_shift_ps = require(found["latency"], "latency", "sample_delay_ns", "first_shift_ps")
     (bandwidth_ghz,) = require(found["track"], "track", "bandwidth_at_vref_ghz")
     (closed_loop_mhz,) = require(found["stability"], "stability", "closed_loop_mhz")
     (noise_uv,) = require(found["noise"], "noise", "estimate_uv")
     latency_ns = sample_delay_ns - float(table.delay_at(first_vanalog))
 
     # the tone starts at t = 0 and the trigger period holds whole tone periods
-    return ProbeModel(
+    return first_shift_ps, ProbeModel(
         gain=gain, offset=offset_mv * 1e-3, vref=VREF, bend=(bend,), noise_v=noise_uv * 1e-6,
         bandwidth_hz=bandwidth_ghz * 1e9,
         settle_tau_s=1 / (2 * math.pi * closed_loop_mhz * 1e6),
@@ -98,12 +98,13 @@ def main():
             model_run = pool.submit(block_model, corner, code, table, kept[0])
             set_temperature(session, corner.temp)
             vout, sample_delay_s = run_capture(session, steps)
-        model = model_run.result()
+        first_shift_ps, model = model_run.result()
 
     result = reconstruct(vout, kept, table, line)
     modelled = reconstruct(model.render(tone(phase=math.radians(TONE_PHASE_DEG)), kept), kept, table, line)
     model_diff_mv = 1e3 * float(np.sqrt(np.mean((modelled.vin - result.vin) ** 2)))
     span_ns = 1e9 * float(sample_delay_s[-1] - sample_delay_s[0])
+    timing_ps = timing_error_ps(1e9 * sample_delay_s, result.time_ns)
     extracted = extracted_cells(corner.netlist)
 
     (corner.folder / "capture.json").write_text(json.dumps({
@@ -120,6 +121,8 @@ def main():
     print(f"rms_error_pct = {result.rms_error_pct:.4f}")
     print(f"span_ns = {span_ns:.4f}")
     print(f"table_span_ns = {result.span_ns:.4f}")
+    print(f"timing_error_ps = {timing_ps:.2f}")
+    print(f"first_shift_ps = {first_shift_ps:.2f}")
     print(f"model_gain = {model.gain:.5f}")
     print(f"model_offset_mv = {1e3 * model.offset:.4f}")
     print(f"model_latency_ns = {model.path_ns - FIRST_TRIGGER_NS:.4f}")

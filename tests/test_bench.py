@@ -1,6 +1,7 @@
+import numpy as np
 import pytest
 
-from segbench.bench import FIRST_TRIGGER_NS, TRIGGER_PERIOD_NS, substitute_params, vanalog_pwl
+from segbench.bench import FIRST_TRIGGER_NS, TRIGGER_PERIOD_NS, substitute_params, timing_error_ps, vanalog_pwl
 from segbench.spice import Corner, SimulationError, errors, values
 
 
@@ -54,3 +55,31 @@ def test_vanalog_moves_before_each_trigger():
 def test_corner_needs_signoff_environment():
     with pytest.raises(SimulationError, match="not run by signoff"):
         Corner({"SIGNOFF_CORNER": "tt"})
+
+
+def test_timing_error_removes_one_constant():
+    table = np.linspace(4.0, 16.0, 32)
+    assert timing_error_ps(table + 3.3, table) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_timing_error_is_half_the_spread_of_the_departures():
+    table = np.linspace(4.0, 16.0, 32)
+    slope = table + 1.0 + 0.01 * (table - 4.0)
+    assert timing_error_ps(slope, table) == pytest.approx(60.0)
+    assert timing_error_ps(2 * table, table) == pytest.approx(6000.0)
+
+
+def test_timing_error_catches_one_late_instant_in_either_place():
+    table = np.linspace(4.0, 16.0, 32)
+    for index in (0, 31):
+        sampled = table.copy()
+        sampled[index] += 0.1
+        assert timing_error_ps(sampled, table) == pytest.approx(50.0)
+        sampled[index] -= 0.2
+        assert timing_error_ps(sampled, table) == pytest.approx(50.0)
+
+
+@pytest.mark.parametrize("sampled", [np.array([1.0, 2.0]), np.array([1.0, np.nan, 3.0]), np.array([])])
+def test_timing_error_refuses_missing_or_garbled_instants(sampled):
+    with pytest.raises(SimulationError):
+        timing_error_ps(sampled, np.array([1.0, 2.0, 3.0]))
