@@ -106,7 +106,7 @@ Three cases from a later reading of the plan match findings 10, 11 and 12 above.
 Review of the landed design
 ---------------------------
 
-The landed design was read as netlists, benches and code, and run at every corner. Findings 34 and 35 come from a reading of the plan as changed for the others. The rows below cover the figures that could not fail and the model's parameters. Findings 20, 25 to 27, 29 to 33 and 36 to 39 concern the time axis and the margins at every corner and are not closed yet (signoff/pending).
+The landed design was read as netlists, benches and code, and run at every corner. Findings 34 and 35 come from a reading of the plan as changed for the others. The rows below cover the figures that could not fail and the model's parameters. Findings 25 to 27, 29, 30, 32 and 33 concern the margins at every corner and are not closed yet, and findings 31 and 36 to 39 are open in part (signoff/pending).
 
 .. list-table::
    :header-rows: 1
@@ -127,6 +127,11 @@ The landed design was read as netlists, benches and code, and run at every corne
      - serious
      - span_ns is the last kept sampling instant minus the first, each measured as the switch gate's fall less the start of its TRIG edge. The table's span is printed beside it as table_span_ns.
      - capture bench (11.86 to 11.93 ns in CI run ci_34dc8a3, drawn cells extracted)
+   * - 20
+     - The sampling instants left their table times by up to 86 ps at tt and 220 ps at ff_hot after one constant, because the first pulses after an idle spell came late and the five-entry table missed the bend of the delay curve.
+     - serious
+     - The pbias diode runs at eight times the reference current, so the follower pair's kick on pbias no longer slows the pulse timer over the first triggers. The capture span starts at VANALOG 0.6 V, above the knee of the delay curve at every corner, and a survey at PERIODS 0 places four table entries evenly over it. The ring stages carry the path's estimated wire loads. The capture prints timing_error_ps, a project row of 50 ps at every corner.
+     - capture bench timing_error_ps (18.7, 31.4 and 8.8 ps at tt, ss_cold and ff_hot, single capture runs cap3_*, drawn cells extracted); latency deck first_shift_ps (0.03 to 0.27 ps in the same runs)
    * - 21
      - The stability deck broke the loop at the opamp gate, which dropped the input pair's load and read 5 to 6 degrees high.
      - serious
@@ -157,3 +162,23 @@ The landed design was read as netlists, benches and code, and run at every corne
      - serious
      - The transfer deck samples and holds its DC levels through sample_pulse, and the latency deck measures the first kept trigger after the capture's lead-in.
      - capture bench model_agreement
+   * - 31
+     - The table's budget allowed a slope 2% off the path, and a count at PERIODS 3 is 26 ps of stage delay.
+     - serious
+     - The first kept instant is steady (finding 20), interpolation stays within about 12 ps over the span above the knee (offline check of four evenly placed entries against path sweeps in 0.1 V steps at each corner), and the timing row holds the whole. The count stays at 26 ps, because a table at PERIODS 4 costs about 15 CPU-minutes more a corner than CI can afford.
+     - capture bench timing_error_ps; the count term is open (signoff/pending, table_count)
+   * - 36, 37
+     - The ring averages six cells and cannot see the path cell's own mismatch, and the parallel NMOS that sets the slope is 1 by 4 um.
+     - serious
+     - The ring_match deck holds the path's delay against the ring period over six at the capture's first, middle and last VANALOG, with the 1 kohm sources and the on-chip filters, in 10 fixed-seed samples (project row ring_path_error_ps, 40 ps). The landed cell fails it. A resized cell met it on its schematic but is not landed, because of its simulation cost in the ring.
+     - ring_match bench (9 to 122 ps, 5 of 10 samples outside 40 ps, run rm, drawn delay cell extracted); open in signoff/pending
+   * - 38
+     - Larger devices drag more channel charge through VANALOG and VPLAGE, and the ring's resets land together while the path fires alone.
+     - serious
+     - The ring_match deck prints the largest difference of VANALOG and VPLAGE between the ring's slow edges and the path's. The resized cell keeps the parallel NMOS saturated with its source on VSSA and adds a dummy copy of the series PMOS, so that neither channel charge swings.
+     - ring_match bench (3.4 and 3.3 mV with the landed cell against the 1 mV budget, run rm); open in signoff/pending
+   * - 39
+     - The table terms were said to add to the 50 ps row, which they already exceeded.
+     - moderate
+     - The timing row judges the sum directly at every corner, and the mismatch term is judged by its own row.
+     - capture bench timing_error_ps; ring_match bench

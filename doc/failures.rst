@@ -114,3 +114,19 @@ At ff_hot and 125 C, trim levels read after two triggers were still 0.59 and 0.3
 Pulse drift after the first sample
 ----------------------------------
 The first sampling instants of a capture sat 56 to 61 ps late with one lead-in at every corner (latency deck with the follower pair on pbias, first_shift_ps at tt, ss_cold and ff_hot, VANALOG 0.2 and 1.6 V), and the first kept step of a whole capture came 63 ps short at tt. The first sample lifts the follower outputs by about 1.1 V, and the drain-gate charge of their current sources kicked the shared pbias line by about 20 mV. The 10 uA pbias diode took some 30 ns to recover, so the pulse timer on the same line ran slow over the next triggers. The pbias diode now runs at eight times the reference current at the same voltage, which brings first_shift_ps within 0.4 ps at every corner and leaves every pbias branch current unchanged within 0.03 mV of gate voltage.
+
+Delay table across the knee of the delay curve
+----------------------------------------------
+With the capture span starting at VANALOG 0.2 V, the five-entry table at ff_hot left the sampling instants 110 ps from their table times after one constant (timing_error_ps, capture run cap_ff0), and four entries spread evenly in delay from 0.2 V gave 146 ps (run cap_ff2). Below about 0.6 V at ff_hot the ramp reaches the trip while the series PMOS still conducts, so the delay curve bends there (slope 3 to 11 ns/V between 0 and 0.6 V), and no few entries follow the bend. The capture span now starts at 0.6 V, above the knee at every corner, and a survey places four entries over it, which gave 18.7, 31.4 and 8.8 ps at tt, ss_cold and ff_hot (runs cap3_*).
+
+A table at PERIODS 4
+--------------------
+A table counted over 128 ring periods (13 ps a count) gave 11.1 ps of timing error at tt (run cap_tt1) but its four ring decks took about 34 CPU-minutes there, about twice the table at PERIODS 3, which three corners cannot afford within the CI budget. The table stays at PERIODS 3, and the 26 ps count is listed as an open budget item.
+
+Step ceiling of the ring deck
+-----------------------------
+Raising the ring deck's step ceiling from 60 to 150 ps shortened every ring period by a nearly fixed 47 to 52 ps (60.8 and 105.8 ns periods at tt, VANALOG 0.55 and 1.25 V), which moves every table entry by about the same 8 ps and is removed with the capture's constant, for about 30% less CPU. A 300 ps ceiling moved the period by 0.2% and was not taken.
+
+Delay cell sized for matching
+-----------------------------
+The landed delay cell held the path to the ring within 9 to 122 ps over 10 mismatch samples at tt, 5 of them outside 40 ps, and its control nodes sat 3.4 mV apart between the ring and the path (ring_match deck, run rm), because its parallel NMOS is 1 by 4 um and its source swings with every edge. Resized schematics with the parallel NMOS at 8 by 19 um and larger, its source on VSSA and kept in saturation, and a dummy copy of the series PMOS held the error within 17 ps in 10 samples in one sizing. That cell has twice the devices, and its ring took about 1.9 times the CPU a period (ring bench at VANALOG 0.3 V, schematic), which would put the capture's table far over the CI budget, so it has not replaced the landed cell and is not drawn.

@@ -181,8 +181,8 @@ def bench_deck(corner, name, settings=None):
     return deck_text(corner, title, body, assemblies=[])
 
 
-def ring_reading(corner, index, vanalog, vplage, periods):
-    found = run_batch(corner, f"ring{index}", bench_deck(
+def ring_reading(corner, name, vanalog, vplage, periods):
+    found = run_batch(corner, name, bench_deck(
         corner, "ring", {"vanalog_set": vanalog, "vplage_set": vplage, "periods_set": periods}))
     missing = [key for key in ("count", "overflow", "done") if key not in found]
     if missing:
@@ -191,9 +191,9 @@ def ring_reading(corner, index, vanalog, vplage, periods):
             "done": found["done"], "periods": periods}
 
 
-def ring_table(corner, vplage, vanalog_grid, periods, workers=5):
+def ring_table(corner, vplage, vanalog_grid, periods, workers=5, name="ring"):
     """One ring deck a table entry, each a single-threaded ngspice run, several at once."""
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        readings = list(pool.map(lambda entry: ring_reading(corner, entry[0], entry[1], vplage, periods),
+        readings = list(pool.map(lambda entry: ring_reading(corner, f"{name}{entry[0]}", entry[1], vplage, periods),
                                  enumerate(vanalog_grid)))
     return readings, build_table(readings, vplage, RING_STAGES, REFCLK_NS)

@@ -9,6 +9,7 @@ import numpy as np
 
 from segtrace.model import ProbeModel, tone
 from segtrace.reconstruct import capture_steps, reconstruct
+from segtrace.trim import entries_over_span
 from .bench import (
     FIRST_TRIGGER_NS, TRIGGER_PERIOD_NS, VREF, bench_deck, macro_body, measure, ring_table,
     set_temperature, timing_error_ps, transient, trim_at_27,
@@ -16,11 +17,16 @@ from .bench import (
 from .spice import Corner, Session, SimulationError, run_batch, run_command
 
 CAPTURE_VPLAGE = 1.6
-TABLE_VANALOG = np.linspace(0.2, 1.6, 5)
-TABLE_PERIODS = 3
 SPAN_NS = 12.0
 STEPS = 32
 LEAD_INS = 1
+
+# the span starts above the knee of the delay curve, which lies below 0.6 V at every corner,
+# and a survey of eight ring periods an entry spreads the table's entries over it
+SURVEY_VANALOG = np.linspace(0.6, 2.0, 3)
+SURVEY_PERIODS = 0
+TABLE_ENTRIES = 4
+TABLE_PERIODS = 3
 TONE_PHASE_DEG = 0.0
 
 
@@ -87,7 +93,9 @@ def extracted_cells(netlist):
 
 def main():
     corner = Corner()
-    _, table = ring_table(corner, CAPTURE_VPLAGE, TABLE_VANALOG, TABLE_PERIODS)
+    _, survey = ring_table(corner, CAPTURE_VPLAGE, SURVEY_VANALOG, SURVEY_PERIODS, name="survey")
+    entries = entries_over_span(survey, SPAN_NS, TABLE_ENTRIES)
+    _, table = ring_table(corner, CAPTURE_VPLAGE, entries, TABLE_PERIODS)
     kept = capture_steps(table, STEPS, span_ns=SPAN_NS)
     steps = np.concatenate([[kept[0]] * LEAD_INS, kept, [kept[-1]]])
 
@@ -110,6 +118,7 @@ def main():
     (corner.folder / "capture.json").write_text(json.dumps({
         "corner": corner.name, "temp": corner.temp, "code": code, "extracted": extracted,
         "gain": line.gain, "offset_v": line.offset, "untrimmed_offset_v": untrimmed.offset,
+        "survey": {"vanalog": list(survey.vanalog), "delay_ns": list(survey.delay_ns)},
         "table": {"vanalog": list(table.vanalog), "delay_ns": list(table.delay_ns)},
         "vanalog": list(kept), "vout": list(vout), "time_ns": list(result.time_ns), "vin": list(result.vin),
         "model_vin": list(modelled.vin), "fit": [result.fit.amplitude, result.fit.phase, result.fit.mean],

@@ -186,3 +186,22 @@ def build_table(readings, vplage, stages, refclk_ns=10.0, period_ns=50.0, margin
     if len(delay) < 2:
         raise TrimError(f"fewer than two table entries lie within {limit} ns")
     return DelayTable(float(vplage), np.array(vanalog), np.array(delay))
+
+
+def entries_over_span(survey, span_ns, count, margin_ns=0.5, resolution_v=1e-3):
+    """VANALOG of count table entries spread evenly in delay over the capture span.
+
+    The survey is a coarse table of the same VPLAGE (few ring periods an entry); the entries
+    start at its first VANALOG and end margin_ns past the span, so that a fine table built on
+    them still covers the span after the survey's counting error."""
+    if count < 2:
+        raise TrimError(f"a table needs at least two entries, asked for {count}")
+    start = survey.delay_ns[0]
+    end = start + _number(span_ns, "span") + margin_ns
+    if end > survey.delay_ns[-1]:
+        raise TrimError(f"the survey reaches {survey.delay_ns[-1]:.2f} ns, short of {end:.2f} ns")
+    vanalog = np.round(survey.vanalog_for(np.linspace(start, end, count)) / resolution_v) * resolution_v
+    vanalog[0] = survey.vanalog[0]
+    if np.any(np.diff(vanalog) <= 0):
+        raise TrimError("table entries closer than the VANALOG resolution")
+    return vanalog

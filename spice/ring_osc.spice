@@ -7,6 +7,16 @@ xstage4 stage3 stage4 vanalog vplage vdda vssa delay_cell
 xstage5 stage4 stage5 vanalog vplage vdda vssa delay_cell
 xstage6 stage5 stage6 vanalog vplage vdda vssa delay_cell
 
+* stage wires, estimated like the path's: 5 fF from the trigger buffer to its
+* delay cell and 3 fF from the delay cell to sample_pulse
+xwire0 stage0 vssa cparasitic C=2f
+xwire1 stage1 vssa cparasitic C=8f
+xwire2 stage2 vssa cparasitic C=8f
+xwire3 stage3 vssa cparasitic C=8f
+xwire4 stage4 vssa cparasitic C=8f
+xwire5 stage5 vssa cparasitic C=8f
+xwire6 stage6 vssa cparasitic C=3f
+
 * output buffer, a delay cell at its shortest delay, so that the tap loads the
 * last stage with the input inverter that sample_pulse puts on the path's cell
 xbuffer stage6 out vssa vdda vdda vssa delay_cell

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from segtrace.trim import (
-    TrimError, build_table, fit_line, parse_reading, stage_delay_ns, trim_bits, trim_code,
+    TrimError, build_table, entries_over_span, fit_line, parse_reading, stage_delay_ns, trim_bits, trim_code,
 )
 
 VREF = 1.2
@@ -154,3 +154,44 @@ def test_table_interpolation_between_sparse_entries():
     assert np.max(np.abs(table.delay_at(fine) - curve(fine))) < 0.01
     assert np.all(np.diff(table.delay_at(fine)) > 0)
     assert table.vanalog_for(curve(0.77)) == pytest.approx(0.77, abs=2e-3)
+
+
+def survey_of(curve, vanalog, periods=0):
+    return build_table(ring_readings(curve(vanalog), vanalog, periods=periods), 1.6, 6)
+
+
+def test_entries_spread_evenly_in_delay_over_the_span():
+    def curve(v):
+        return 5.0 + 8.0 * v + 3.0 * v ** 2
+    survey = survey_of(curve, np.linspace(0.2, 1.8, 9), periods=7)
+    entries = entries_over_span(survey, 12.0, 5)
+    assert entries[0] == pytest.approx(0.2)
+    delays = curve(entries)
+    assert delays[-1] - delays[0] == pytest.approx(12.5, abs=0.02)
+    assert np.diff(delays) == pytest.approx(np.full(4, 12.5 / 4), abs=0.02)
+
+
+def test_entries_follow_a_steeper_curve_to_lower_vanalog():
+    def shallow(v):
+        return 5.0 + 8.0 * v
+    def steep(v):
+        return 5.0 + 16.0 * v
+    grid = np.linspace(0.2, 2.0, 10)
+    shallow_entries = entries_over_span(survey_of(shallow, grid, periods=7), 12.0, 4)
+    steep_entries = entries_over_span(survey_of(steep, grid, periods=7), 12.0, 4)
+    assert steep_entries[-1] == pytest.approx(0.2 + 12.5 / 16, abs=2e-3)
+    assert shallow_entries[-1] == pytest.approx(0.2 + 12.5 / 8, abs=2e-3)
+
+
+def test_entries_need_a_survey_that_covers_the_span():
+    def curve(v):
+        return 5.0 + 4.0 * v
+    with pytest.raises(TrimError, match="short of"):
+        entries_over_span(survey_of(curve, np.linspace(0.2, 1.6, 8), periods=7), 12.0, 4)
+
+
+def test_entries_need_two_or_more():
+    def curve(v):
+        return 5.0 + 10.0 * v
+    with pytest.raises(TrimError):
+        entries_over_span(survey_of(curve, np.linspace(0.2, 1.6, 8), periods=7), 12.0, 1)
