@@ -92,7 +92,8 @@ echo overflow = $&overflow_bit
 echo done = $&done_bit
 
 if done_bit > 0 and overflow_bit = 0 and count_value > 0
-  let stage_delay = count_value*10/ring_periods/stage_count
+  * count is in half refclk periods
+  let stage_delay = count_value*5/ring_periods/stage_count
   echo stage_delay_ns = $&stage_delay
 end
 

@@ -68,7 +68,7 @@ Ports
    * - COUNT[15:0], OVERFLOW, DONE
      - output
      - VDDD logic
-     - REFCLK cycles over 2^(PERIODS+3) ring periods, saturated, valid
+     - half REFCLK cycles over 2^(PERIODS+3) ring periods, saturated, valid
 
 Operation
 ---------
@@ -77,7 +77,7 @@ A rising TRIG edge sets the trigger latch through a one-shot, so a TRIG pulse of
 
 VOUT holds the sample until the next acquisition pulse and is read 1 ns before that pulse opens, which leaves about 47 ns of settling at every delay. A capture uses one discarded lead-in trigger, then 32 samples, then one more trigger to read the last. The acquisition pulse and the sampling instant are steady from the first trigger after an idle spell (first_shift_ps within 0.4 ps at every corner, latency deck). VANALOG must settle before each trigger. At long coarse delays it can only move a few nanoseconds ahead of the trigger, so two triggers are spent on each setting and the second is read.
 
-The delay table is built with TRIG stopped and RING_EN high. The counter counts REFCLK cycles over 2^(PERIODS+3) ring periods, and the stage delay is COUNT x 10 ns / 2^(PERIODS+3) / 6. PERIODS = 3 gives 26 ps a count and PERIODS = 0 gives 0.21 ns. START must stay low for at least three ring periods before it rises again, because the ring domain samples it on ring edges. The table ends at the first VANALOG whose ring-derived delay exceeds the trigger period less 10 ns.
+The delay table is built with TRIG stopped and RING_EN high. The counter samples the ring's gate on both REFCLK edges and counts half REFCLK cycles over 2^(PERIODS+3) ring periods, so the stage delay is COUNT x 5 ns / 2^(PERIODS+3) / 6. PERIODS = 3 gives 13 ps a count and PERIODS = 0 gives 0.10 ns. The two edges halve the counting error of one reading without more ring periods, which the table's simulation cost could not afford. START must stay low for at least three ring periods before it rises again, because the ring domain samples it on ring edges. The table ends at the first VANALOG whose ring-derived delay exceeds the trigger period less 10 ns.
 
 Below a knee, under 0.6 V at every corner at VPLAGE 1.6 V, the ramp reaches the restoring inverter's trip while the series PMOS still conducts, so the delay rises slowly with VANALOG. Above it the parallel NMOS sets the slope and the delay is almost linear. A capture table therefore starts at VANALOG 0.6 V. A survey at PERIODS = 0 (0.6, 1.3 and 2.0 V) gives the rough curve, and four entries at PERIODS = 3 are then placed evenly in delay from 0.6 V to 12.5 ns past it. The capture's 32 steps are spread evenly in delay over the first 12 ns of that table.
 

@@ -165,8 +165,8 @@ The landed design was read as netlists, benches and code, and run at every corne
    * - 31
      - The table's budget allowed a slope 2% off the path, and a count at PERIODS 3 is 26 ps of stage delay.
      - serious
-     - The first kept instant is steady (finding 20), interpolation stays within about 12 ps over the span above the knee (offline check of four evenly placed entries against path sweeps in 0.1 V steps at each corner), and the timing row holds the whole. The count stays at 26 ps, because a table at PERIODS 4 costs about 15 CPU-minutes more a corner than CI can afford.
-     - capture bench timing_error_ps; the count term is open (signoff/pending, table_count)
+     - The first kept instant is steady (finding 20), interpolation stays within about 12 ps over the span above the knee (offline check of four evenly placed entries against path sweeps in 0.1 V steps at each corner), and the timing row holds the whole. A table at PERIODS 4 would cost about 15 CPU-minutes more a corner than CI can afford, so the counter samples its gate on both REFCLK edges and counts half cycles, which gives 13 ps a count at PERIODS 3 over the same ring periods.
+     - capture bench timing_error_ps; counter bench cases with odd counts of half cycles, which a counter of whole cycles cannot give
    * - 36, 37
      - The ring averages six cells and cannot see the path cell's own mismatch, and the parallel NMOS that sets the slope is 1 by 4 um.
      - serious

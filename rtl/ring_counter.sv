@@ -42,31 +42,49 @@ module ring_counter (
         end
     end
 
-    // gate into the reference domain
+    // gate into the reference domain on both edges, so that COUNT is in half REFCLK
+    // cycles: the two synchronisers see the gate half a cycle apart, and their sum halves
+    // the counting error at no cost in ring periods
     logic [1:0] gate_sync;
+    logic [1:0] gate_sync_fall;
+    logic       gate_fall;
     logic       gate_seen;
+    logic [16:0] count_next;
+
+    always_ff @(negedge refclk or negedge rst_n) begin
+        if (!rst_n)
+            gate_sync_fall <= '0;
+        else
+            gate_sync_fall <= {gate_sync_fall[0], gate};
+    end
+
+    assign count_next = {1'b0, count} + {16'd0, gate_sync[1]} + {16'd0, gate_fall};
 
     always_ff @(posedge refclk or negedge rst_n) begin
         if (!rst_n) begin
             gate_sync <= '0;
+            gate_fall <= 1'b0;
             gate_seen <= 1'b0;
             count     <= '0;
             overflow  <= 1'b0;
             done      <= 1'b0;
         end else begin
             gate_sync <= {gate_sync[0], gate};
+            gate_fall <= gate_sync_fall[1];
 
             if (!start) begin
                 gate_seen <= 1'b0;
                 count     <= '0;
                 overflow  <= 1'b0;
                 done      <= 1'b0;
-            end else if (gate_sync[1]) begin
+            end else if (gate_sync[1] || gate_fall) begin
                 gate_seen <= 1'b1;
-                if (count == 16'hffff)
+                if (count_next[16]) begin
                     overflow <= 1'b1;
-                else
-                    count <= count + 16'd1;
+                    count    <= 16'hffff;
+                end else begin
+                    count <= count_next[15:0];
+                end
             end else if (gate_seen) begin
                 done <= 1'b1;
             end

@@ -23,6 +23,8 @@ DC_MAX_STEP_PS = 1000.0
 
 RING_STAGES = 6
 REFCLK_NS = 10.0
+# the counter reads the gate on both REFCLK edges, so COUNT is in half cycles
+COUNT_NS = REFCLK_NS / 2
 
 # one code step of the trim DAC at VOUT, from the amp bench at tt
 TRIM_LSB_V = 1.9e-3
@@ -196,4 +198,4 @@ def ring_table(corner, vplage, vanalog_grid, periods, workers=5, name="ring"):
     with ThreadPoolExecutor(max_workers=workers) as pool:
         readings = list(pool.map(lambda entry: ring_reading(corner, f"{name}{entry[0]}", entry[1], vplage, periods),
                                  enumerate(vanalog_grid)))
-    return readings, build_table(readings, vplage, RING_STAGES, REFCLK_NS)
+    return readings, build_table(readings, vplage, RING_STAGES, COUNT_NS)

@@ -154,7 +154,7 @@ class DelayTable:
         return np.interp(delay_ns, self.delay_at(grid), grid)
 
 
-def stage_delay_ns(reading, stages, refclk_ns):
+def stage_delay_ns(reading, stages, count_ns):
     """Ring period over the stage count: one slow plus one fast edge of a delay cell."""
     if reading.overflow:
         raise TrimError(f"counter overflow at VANALOG {reading.vanalog} V")
@@ -163,10 +163,10 @@ def stage_delay_ns(reading, stages, refclk_ns):
     if reading.count == 0:
         raise TrimError(f"zero count at VANALOG {reading.vanalog} V")
     ring_periods = 2 ** (reading.periods + 3)
-    return reading.count * refclk_ns / ring_periods / stages
+    return reading.count * count_ns / ring_periods / stages
 
 
-def build_table(readings, vplage, stages, refclk_ns=10.0, period_ns=50.0, margin_ns=10.0):
+def build_table(readings, vplage, stages, count_ns=5.0, period_ns=50.0, margin_ns=10.0):
     """Delay against VANALOG for one VPLAGE, ending where the delay leaves the trigger period."""
     parsed = sorted((parse_reading(record) for record in readings), key=lambda r: r.vanalog)
     if len(parsed) < 2:
@@ -174,7 +174,7 @@ def build_table(readings, vplage, stages, refclk_ns=10.0, period_ns=50.0, margin
     limit = period_ns - margin_ns
     vanalog, delay = [], []
     for reading in parsed:
-        value = stage_delay_ns(reading, stages, refclk_ns)
+        value = stage_delay_ns(reading, stages, count_ns)
         if delay and value <= delay[-1]:
             raise TrimError(
                 f"delay does not increase from VANALOG {vanalog[-1]} V ({delay[-1]:.3f} ns) "

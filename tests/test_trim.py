@@ -68,9 +68,9 @@ def test_trim_bits_msb_first():
         trim_bits(32)
 
 
-def ring_readings(delays_ns, vanalog, stages=6, periods=3, refclk_ns=10.0):
+def ring_readings(delays_ns, vanalog, stages=6, periods=3, count_ns=5.0):
     ring = 2 ** (periods + 3)
-    return [reading(v, round(d * stages * ring / refclk_ns), periods=periods) for v, d in zip(vanalog, delays_ns)]
+    return [reading(v, round(d * stages * ring / count_ns), periods=periods) for v, d in zip(vanalog, delays_ns)]
 
 
 def test_table_recovers_stage_delay():
@@ -100,9 +100,9 @@ def test_table_ends_before_trigger_period_less_margin():
 
 def test_stage_delay_uses_periods_and_stages():
     one = parse_reading(reading(0.5, 480, periods=0))
-    assert stage_delay_ns(one, stages=6, refclk_ns=10.0) == pytest.approx(100.0)
+    assert stage_delay_ns(one, stages=6, count_ns=10.0) == pytest.approx(100.0)
     two = parse_reading(reading(0.5, 480, periods=1))
-    assert stage_delay_ns(two, stages=6, refclk_ns=10.0) == pytest.approx(50.0)
+    assert stage_delay_ns(two, stages=6, count_ns=10.0) == pytest.approx(50.0)
 
 
 def test_table_rejects_overflow():

@@ -20,10 +20,10 @@ module ring_counter_tb;
     always #5 refclk = ~refclk;
     always #(ring_half_ns) ring_clk = ~ring_clk;
 
-    // reference model: REFCLK cycles over 2^(periods+3) ring periods, saturated
+    // reference model: half REFCLK cycles over 2^(periods+3) ring periods, saturated
     function automatic real expected_count(input real ring_period_ns, input integer p);
         real cycles;
-        cycles = ring_period_ns * (8 << p) / 10.0;
+        cycles = ring_period_ns * (8 << p) / 5.0;
         return cycles > 65535.0 ? 65535.0 : cycles;
     endfunction
 
@@ -49,7 +49,7 @@ module ring_counter_tb;
                 $display("case %0d: count %0d overflow %0b, wanted saturation", cases, count, overflow);
                 failures = failures + 1;
             end
-        end else if (overflow || $itor(count) < want - 2.0 || $itor(count) > want + 2.0) begin
+        end else if (overflow || $itor(count) <= want - 1.0 || $itor(count) >= want + 1.0) begin
             $display("case %0d: count %0d overflow %0b, wanted %0.1f", cases, count, overflow, want);
             failures = failures + 1;
         end
@@ -82,6 +82,11 @@ module ring_counter_tb;
         measure(251.7, 5);
         measure(6000.0, 4);
         measure(13.7, 2);
+
+        // odd counts of half cycles, which a counter of whole cycles cannot give
+        measure(13.125, 0);
+        measure(62.65625, 2);
+        measure(78.359375, 3);
 
         $display("cases = %0d", cases);
         $display("failures = %0d", failures);
