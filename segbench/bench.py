@@ -105,6 +105,12 @@ def set_code(session, code, vdd):
         session.command(f"alter vtrim{4 - index} dc = {bit * vdd}")
 
 
+def tone_on(session, frequency_hz=100e6, phase_deg=0.0, amplitude=0.1):
+    """The input tone at VREF, locked to the trigger."""
+    session.command(f"alter @vtone[sin] = [ 0 {amplitude} {frequency_hz:g} 0 0 {phase_deg:g} ]",
+                    f"alter vdc dc = {VREF}")
+
+
 def set_temperature(session, temp):
     session.command(f"option temp={temp}")
     session.temp = temp

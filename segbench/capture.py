@@ -1,5 +1,6 @@
 """Capture bench: trim at 27 C, delay table from the ring, 34-trigger capture, reconstruction, model."""
 
+import argparse
 from concurrent.futures import ThreadPoolExecutor
 import json
 import math
@@ -12,12 +13,11 @@ from segtrace.reconstruct import capture_steps, reconstruct
 from segtrace.trim import entries_over_span
 from .bench import (
     FIRST_TRIGGER_NS, TRIGGER_PERIOD_NS, VREF, bench_deck, macro_body, measure, ring_table,
-    set_temperature, timing_error_ps, transient, trim_at_27,
+    set_temperature, timing_error_ps, tone_on, transient, trim_at_27,
 )
 from .spice import Corner, Session, SimulationError, run_batch, run_command
 
 CAPTURE_VPLAGE = 1.6
-SPAN_NS = 12.0
 STEPS = 32
 LEAD_INS = 1
 
@@ -28,15 +28,17 @@ SURVEY_PERIODS = 0
 TABLE_ENTRIES = 4
 TABLE_PERIODS = 3
 TONE_PHASE_DEG = 0.0
+# the aperture deck's tone, at which the model's sampling instant is measured
+APERTURE_HZ = 100e6
 
 
-def run_capture(session, steps):
+def run_capture(session, steps, tone_hz):
     """Lead-ins, 32 samples, and one more trigger to read the last; VOUT read 1 ns before each pulse.
 
     Returns the kept readings and the kept sampling instants (switch gate fall minus the
     start of its TRIG edge)."""
     triggers = len(steps) - 1
-    session.command("alter @vtone[sin] = [ 0 0.1 100meg 0 0 %g ]" % TONE_PHASE_DEG, f"alter vdc dc = {VREF}")
+    tone_on(session, tone_hz, TONE_PHASE_DEG)
     transient(session, FIRST_TRIGGER_NS + triggers * TRIGGER_PERIOD_NS + 30.0)
     readings, sampled = [], []
     for index in range(LEAD_INS + 1, triggers + 1):
@@ -58,11 +60,15 @@ def block_model(corner, code, table, first_vanalog):
     """The model's parameters from block decks at this corner and temperature, none from the capture.
 
     Gain, offset and bend come from the probe path sampling DC levels with the 27 C code, so the
-    pedestal's change with VIN and the offset's drift are in them; the latency is the gate fall
-    of the first kept trigger after the capture's lead-ins, less the table's delay there."""
+    pedestal's change with VIN and the offset's drift are in them. The sampling instant is the
+    aperture deck's effective instant on the 100 MHz tone after the capture's lead-ins, less the
+    table's delay there, and the follower's pull comes from the flatness deck's input steps."""
+    first = {"vanalog_set": float(first_vanalog), "vplage_set": CAPTURE_VPLAGE}
     decks = {
         "transfer": {"code": code},
-        "latency": {"vanalog_set": float(first_vanalog), "vplage_set": CAPTURE_VPLAGE, "leadins": LEAD_INS},
+        "aperture": {**first, "code": code, "leadins": LEAD_INS, "full": 0},
+        "flatness": {**first, "code": code, "tones": 0},
+        "latency": {**first, "leadins": LEAD_INS},
         "track": None, "stability": None, "noise": None,
     }
     with ThreadPoolExecutor(max_workers=len(decks)) as pool:
@@ -72,18 +78,21 @@ def block_model(corner, code, table, first_vanalog):
 
     gain, offset_mv, bend = require(found["transfer"], "transfer", "transfer_gain", "transfer_offset_mv",
                                     "transfer_bend")
-    sample_delay_ns, first_shift_ps = require(found["latency"], "latency", "sample_delay_ns", "first_shift_ps")
+    sample_delay_ns, aperture_ps = require(found["aperture"], "aperture", "sample_delay_ns", "aperture_ps")
+    pull_k, follower_ps = require(found["flatness"], "flatness", "pull_k", "follower_ps")
+    (first_shift_ps,) = require(found["latency"], "latency", "first_shift_ps")
     (bandwidth_ghz,) = require(found["track"], "track", "bandwidth_at_vref_ghz")
     (closed_loop_mhz,) = require(found["stability"], "stability", "closed_loop_mhz")
     (noise_uv,) = require(found["noise"], "noise", "estimate_uv")
-    latency_ns = sample_delay_ns - float(table.delay_at(first_vanalog))
+    latency_ns = sample_delay_ns + 1e-3 * aperture_ps - float(table.delay_at(first_vanalog))
 
     # the tone starts at t = 0 and the trigger period holds whole tone periods
-    return first_shift_ps, ProbeModel(
+    return first_shift_ps, aperture_ps, ProbeModel(
         gain=gain, offset=offset_mv * 1e-3, vref=VREF, bend=(bend,), noise_v=noise_uv * 1e-6,
         bandwidth_hz=bandwidth_ghz * 1e9,
         settle_tau_s=1 / (2 * math.pi * closed_loop_mhz * 1e6),
-        path_ns=latency_ns + FIRST_TRIGGER_NS,
+        path_ns=latency_ns + FIRST_TRIGGER_NS, aperture_hz=APERTURE_HZ,
+        pull_k=pull_k, follower_s=follower_ps * 1e-12,
         table_vanalog=table.vanalog, table_delay_ns=table.delay_ns)
 
 
@@ -92,11 +101,17 @@ def extracted_cells(netlist):
 
 
 def main():
+    options = argparse.ArgumentParser(description="capture a tone at the run's corner")
+    options.add_argument("--tone-mhz", type=float, default=100.0)
+    options.add_argument("--span-ns", type=float, default=12.0)
+    options = options.parse_args()
+    tone_hz = options.tone_mhz * 1e6
+
     corner = Corner()
     _, survey = ring_table(corner, CAPTURE_VPLAGE, SURVEY_VANALOG, SURVEY_PERIODS, name="survey")
-    entries = entries_over_span(survey, SPAN_NS, TABLE_ENTRIES)
+    entries = entries_over_span(survey, options.span_ns, TABLE_ENTRIES)
     _, table = ring_table(corner, CAPTURE_VPLAGE, entries, TABLE_PERIODS)
-    kept = capture_steps(table, STEPS, span_ns=SPAN_NS)
+    kept = capture_steps(table, STEPS, span_ns=options.span_ns)
     steps = np.concatenate([[kept[0]] * LEAD_INS, kept, [kept[-1]]])
 
     with ThreadPoolExecutor(max_workers=1) as pool:
@@ -105,18 +120,19 @@ def main():
             code, untrimmed, line = trim_at_27(session, corner.vdd)
             model_run = pool.submit(block_model, corner, code, table, kept[0])
             set_temperature(session, corner.temp)
-            vout, sample_delay_s = run_capture(session, steps)
-        first_shift_ps, model = model_run.result()
+            vout, sample_delay_s = run_capture(session, steps, tone_hz)
+        first_shift_ps, aperture_ps, model = model_run.result()
 
-    result = reconstruct(vout, kept, table, line)
-    modelled = reconstruct(model.render(tone(phase=math.radians(TONE_PHASE_DEG)), kept), kept, table, line)
+    result = reconstruct(vout, kept, table, line, frequency=tone_hz)
+    waveform = tone(frequency=tone_hz, phase=math.radians(TONE_PHASE_DEG))
+    modelled = reconstruct(model.render(waveform, kept), kept, table, line, frequency=tone_hz)
     model_diff_mv = 1e3 * float(np.sqrt(np.mean((modelled.vin - result.vin) ** 2)))
     span_ns = 1e9 * float(sample_delay_s[-1] - sample_delay_s[0])
     timing_ps = timing_error_ps(1e9 * sample_delay_s, result.time_ns)
     extracted = extracted_cells(corner.netlist)
 
     (corner.folder / "capture.json").write_text(json.dumps({
-        "corner": corner.name, "temp": corner.temp, "code": code, "extracted": extracted,
+        "corner": corner.name, "temp": corner.temp, "tone_hz": tone_hz, "code": code, "extracted": extracted,
         "gain": line.gain, "offset_v": line.offset, "untrimmed_offset_v": untrimmed.offset,
         "survey": {"vanalog": list(survey.vanalog), "delay_ns": list(survey.delay_ns)},
         "table": {"vanalog": list(table.vanalog), "delay_ns": list(table.delay_ns)},
@@ -134,7 +150,10 @@ def main():
     print(f"first_shift_ps = {first_shift_ps:.2f}")
     print(f"model_gain = {model.gain:.5f}")
     print(f"model_offset_mv = {1e3 * model.offset:.4f}")
+    print(f"aperture_ps = {aperture_ps:.2f}")
     print(f"model_latency_ns = {model.path_ns - FIRST_TRIGGER_NS:.4f}")
+    print(f"model_pull_k = {model.pull_k:.4f}")
+    print(f"model_follower_ps = {1e12 * model.follower_s:.1f}")
     print(f"model_diff_mv = {model_diff_mv:.4f}")
 
 

@@ -6,14 +6,14 @@ import numpy as np
 
 from segtrace.trim import TrimError
 from .bench import (
-    FIRST_TRIGGER_NS, TRIGGER_PERIOD_NS, VREF, macro_body, ring_table, set_temperature, transient,
-    trim_at_27,
+    FIRST_TRIGGER_NS, TRIGGER_PERIOD_NS, VREF, macro_body, ring_table, set_temperature, tone_on,
+    transient, trim_at_27,
 )
 from .spice import Corner, Session, measure, run_command
 
 COARSE_VPLAGE = 1.2
 TABLE_VANALOG = np.linspace(0.0, 1.2, 7)
-# one count is 0.21 ns of stage delay at PERIODS 0, against entries 5 ns or more apart
+# one count is 0.10 ns of stage delay at PERIODS 0, against entries 5 ns or more apart
 TABLE_PERIODS = 0
 ENTRIES = 4
 TONE_PHASE_DEG = 0.0
@@ -36,7 +36,7 @@ def main():
         session.command("save v(vout) v(xdut.xprobe.phi)")
         code, _, line = trim_at_27(session, corner.vdd)
         set_temperature(session, corner.temp)
-        session.command("alter @vtone[sin] = [ 0 0.1 100meg 0 0 %g ]" % TONE_PHASE_DEG, f"alter vdc dc = {VREF}")
+        tone_on(session, phase_deg=TONE_PHASE_DEG)
         triggers = len(steps) - 1
         transient(session, FIRST_TRIGGER_NS + triggers * TRIGGER_PERIOD_NS + 48.0)
         errors = []

@@ -16,10 +16,10 @@ from segtrace.reconstruct import SineFit
 def capture_plot(capture, path):
     time_ns = np.array(capture["time_ns"])
     amplitude, phase, mean = capture["fit"]
-    fit = SineFit(amplitude, phase, mean, 100e6)
+    fit = SineFit(amplitude, phase, mean, capture.get("tone_hz", 100e6))
     fine = np.linspace(time_ns[0], time_ns[-1], 400)
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
-    axes.plot(fine, fit(fine * 1e-9), color="0.6", label="100 MHz fit")
+    axes.plot(fine, fit(fine * 1e-9), color="0.6", label=f"{capture.get('tone_hz', 100e6) / 1e6:g} MHz fit")
     drawn = ", ".join(capture["extracted"]) or "none"
     axes.plot(time_ns, capture["vin"], "o", markersize=4, label=f"transistors (extracted: {drawn})")
     axes.plot(time_ns, capture["model_vin"], "x", markersize=4, label="model")

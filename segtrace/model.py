@@ -1,8 +1,11 @@
 """Behavioural model of the probe's errors and noise, for captures too long for transistors.
 
-A sample is the input seen through the track-mode pole at the sampling instant, with the
-pedestal-free transfer g (v - VREF) + VREF + o plus a polynomial bend, kT/C and post-hold
-noise, and the output amplifier's incomplete settling from the previous reading."""
+A sample is the input seen through the track-mode pole at the sampling instant, pulled by the
+follower, with the pedestal-free transfer g (v - VREF) + VREF + o plus a polynomial bend, kT/C
+and post-hold noise, and the output amplifier's incomplete settling from the previous reading.
+
+The follower's gate pulls its isolated hold node by k of what the follower output, a pole t
+behind the hold, still has to move when the switch opens: held = v + k (v - v_f)."""
 
 from dataclasses import asdict, dataclass, field
 import math
@@ -30,6 +33,9 @@ class ProbeModel:
     settle_tau_s: float = 0.0
     settle_time_s: float = 47e-9
     path_ns: float = 0.0
+    aperture_hz: float = 0.0
+    pull_k: float = 0.0
+    follower_s: float = 0.0
     table_vanalog: np.ndarray = field(default_factory=lambda: np.array([0.0, 1.0]))
     table_delay_ns: np.ndarray = field(default_factory=lambda: np.array([0.0, 10.0]))
 
@@ -49,23 +55,50 @@ class ProbeModel:
         return cls(**record)
 
     def sampling_time_s(self, vanalog):
+        """The model's instant for each VANALOG.
+
+        path_ns is the measured effective instant, which already holds the track lag and the
+        pull's delay at the tone of aperture_hz. The track pole's delay there is added back and the
+        pull's taken out, so that both poles below act in full and the instant is not counted twice."""
         table = DelayTable(0.0, np.asarray(self.table_vanalog, float), np.asarray(self.table_delay_ns, float))
-        return (table.delay_at(vanalog) + self.path_ns) * 1e-9
+        return (table.delay_at(vanalog) + self.path_ns) * 1e-9 + self.instant_shift_s()
+
+    def track_tau_s(self):
+        return 0.0 if math.isinf(self.bandwidth_hz) else 1 / (2 * math.pi * self.bandwidth_hz)
+
+    def pull_response(self, frequency_hz):
+        """Held over tracked for a tone: 1 + k jwt / (1 + jwt)."""
+        jwt = 2j * math.pi * np.asarray(frequency_hz, dtype=float) * self.follower_s
+        return 1 + self.pull_k * jwt / (1 + jwt)
+
+    def instant_shift_s(self):
+        if self.aperture_hz <= 0:
+            return 0.0
+        omega = 2 * math.pi * self.aperture_hz
+        track_delay = math.atan(omega * self.track_tau_s()) / omega
+        pull_advance = float(np.angle(self.pull_response(self.aperture_hz))) / omega
+        return track_delay - pull_advance
 
     def tracked(self, waveform, time_s):
-        """The hold node at the sampling instant: the input through the track-mode pole.
+        """The hold node at the sampling instant after release: the input through the track-mode
+        pole, plus the follower's pull, with the follower a second pole behind the hold.
 
-        The response is a convolution with the pole's impulse response over ten time constants,
-        so it is exact for any smooth waveform that has run that long."""
-        if math.isinf(self.bandwidth_hz):
+        Both are convolutions with the poles' impulse responses over ten time constants, so the
+        result is exact for any smooth waveform that has run that long."""
+        track = self.track_tau_s()
+        follower = self.follower_s if self.pull_k else 0.0
+        if track == 0 and follower == 0:
             return waveform(time_s)
-        tau = 1 / (2 * math.pi * self.bandwidth_hz)
-        lag = np.linspace(0.0, 10 * tau, 401)
-        weight = np.exp(-lag / tau)
-        weight[[0, -1]] /= 2
-        weight /= weight.sum()
+        step = min(tau for tau in (track, follower) if tau > 0) / 40
+        lag = np.arange(int(np.ceil(10 * (track + follower) / step)) + 1) * step
+        hold_weight = _pole_weights(track, lag)
         samples = waveform(np.asarray(time_s)[..., None] - lag)
-        return samples @ weight
+        held = samples @ hold_weight
+        if follower == 0:
+            return held
+        follower_weight = np.convolve(hold_weight, _pole_weights(follower, lag))[:lag.size]
+        follower_weight /= follower_weight.sum()
+        return held + self.pull_k * (held - samples @ follower_weight)
 
     def transfer(self, vin):
         x = np.asarray(vin, dtype=float) - self.vref
@@ -89,6 +122,17 @@ class ProbeModel:
             previous = value + (previous - value) * remain
             readings[index] = previous
         return readings
+
+
+def _pole_weights(tau, lag):
+    """Discrete impulse response of a first-order pole on an even lag grid, summing to one."""
+    weight = np.zeros(lag.size)
+    if tau == 0:
+        weight[0] = 1.0
+        return weight
+    weight = np.exp(-lag / tau)
+    weight[[0, -1]] /= 2
+    return weight / weight.sum()
 
 
 def tone(amplitude=0.1, mean=1.2, frequency=100e6, phase=0.0):

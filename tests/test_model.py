@@ -83,7 +83,56 @@ def test_offset_of_the_model_shows_through_the_trim_line():
 
 
 def test_parameters_survive_a_round_trip():
-    model, _ = model_with_table(gain=0.97, offset=-0.004, bend=(0.02,), bandwidth_hz=3e9, path_ns=4.5)
+    model, _ = model_with_table(gain=0.97, offset=-0.004, bend=(0.02,), bandwidth_hz=3e9, path_ns=4.5,
+                                pull_k=0.2, follower_s=150e-12, aperture_hz=100e6)
     copy = ProbeModel.from_dict(model.to_dict())
     vanalog = np.linspace(0.1, 1.9, 7)
     assert copy.render(tone(), vanalog) == pytest.approx(model.render(tone(), vanalog), abs=1e-12)
+
+
+def fitted_tone(model, frequency_hz, phase=0.3):
+    """Amplitude and phase of the model's held samples of a 100 mV tone, against the tone at the
+    model's nominal instant (table delay plus path_ns)."""
+    vanalog = np.linspace(0.0, 2.0, 400)
+    waveform = tone(frequency=frequency_hz, phase=phase)
+    held = model.render(waveform, vanalog) - VREF
+    nominal = (DelayTable(0.0, model.table_vanalog, model.table_delay_ns).delay_at(vanalog) + model.path_ns) * 1e-9
+    angle = 2 * np.pi * frequency_hz * nominal + phase
+    basis = np.column_stack([np.sin(angle), np.cos(angle)])
+    (in_phase, quadrature), *_ = np.linalg.lstsq(basis, held, rcond=None)
+    return math.hypot(in_phase, quadrature) / 0.1, math.atan2(quadrature, in_phase)
+
+
+def test_pull_follows_its_first_order_response():
+    model, _ = model_with_table(pull_k=0.19, follower_s=130e-12)
+    for frequency in (42.5e6, 202.5e6, 502.5e6):
+        expected = 1 + 0.19 * 2j * math.pi * frequency * 130e-12 / (1 + 2j * math.pi * frequency * 130e-12)
+        amplitude, phase = fitted_tone(model, frequency)
+        assert amplitude == pytest.approx(abs(expected), abs=2e-4)
+        assert phase == pytest.approx(np.angle(expected), abs=2e-3)
+    assert fitted_tone(model, 502.5e6)[0] == pytest.approx(1.030, abs=2e-3)
+
+
+def test_pull_doubles_with_k():
+    one, _ = model_with_table(pull_k=0.1, follower_s=180e-12)
+    two, _ = model_with_table(pull_k=0.2, follower_s=180e-12)
+    gain_one = fitted_tone(one, 502.5e6)[0] - 1
+    gain_two = fitted_tone(two, 502.5e6)[0] - 1
+    assert gain_two / gain_one == pytest.approx(2.0, rel=0.1)
+
+
+def test_measured_instant_is_kept_at_the_aperture_tone():
+    # the aperture instant already holds the track lag and the pull's delay, so at that tone the
+    # model's sample is the input at path_ns, scaled by the poles' magnitudes alone
+    model, _ = model_with_table(bandwidth_hz=2.5e9, pull_k=0.32, follower_s=180e-12, aperture_hz=100e6)
+    amplitude, phase = fitted_tone(model, 100e6)
+    pull = model.pull_response(100e6)
+    assert phase == pytest.approx(0.0, abs=1e-4)
+    assert amplitude == pytest.approx(abs(pull) / math.sqrt(1 + (100e6 / 2.5e9) ** 2), abs=2e-4)
+
+
+def test_measured_instant_without_aperture_tone_takes_both_delays():
+    model, _ = model_with_table(bandwidth_hz=2.5e9, pull_k=0.32, follower_s=180e-12)
+    pull = model.pull_response(100e6)
+    expected = np.angle(pull) - math.atan(100e6 / 2.5e9)
+    assert fitted_tone(model, 100e6)[1] == pytest.approx(expected, abs=2e-4)
