@@ -130,3 +130,7 @@ Raising the ring deck's step ceiling from 60 to 150 ps shortened every ring peri
 Delay cell sized for matching
 -----------------------------
 The landed delay cell held the path to the ring within 9 to 122 ps over 10 mismatch samples at tt, 5 of them outside 40 ps, and its control nodes sat 3.4 mV apart between the ring and the path (ring_match deck, run rm), because its parallel NMOS is 1 by 4 um and its source swings with every edge. Resized schematics with the parallel NMOS at 8 by 19 um and larger, its source on VSSA and kept in saturation, and a dummy copy of the series PMOS held the error within 17 ps in 10 samples in one sizing. That cell has twice the devices, and its ring took about 1.9 times the CPU a period (ring bench at VANALOG 0.3 V, schematic), which would put the capture's table far over the CI budget, so it has not replaced the landed cell and is not drawn.
+
+Output amplifier margin by injection
+------------------------------------
+By injection the loop had 51.7 degrees at ff_hot and -40 C (stability bench), against the 55 degree target, with the nulling zero set near the output pole. A 150 um nulling rsil (about 2.1 kohm) puts the zero below the output pole for phase lead, and a 48 by 47 um Miller capacitor keeps the slowest closed loop (ss_cold at 125 C) at 13.0 MHz, which gives 57.0 to 72.9 degrees over every corner and temperature. A nulling resistor of about 140 kohm made the loop unstable at every corner (-42 to -50 degrees). A larger zero resistor alone, or a lead capacitor across the feedback resistor, bought margin only by lowering the slowest closed loop under 12 MHz or by widening the fastest one, and the post-hold noise at ff_hot and 125 C follows that bandwidth (284.5 against 279.1 uV here).

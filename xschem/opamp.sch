@@ -65,11 +65,11 @@ C {devices/lab_pin.sym} 820 220 0 0 {name=l26 lab=out}
 C {devices/lab_pin.sym} 820 250 0 0 {name=l27 lab=vssa}
 C {devices/lab_pin.sym} 820 280 0 0 {name=l28 lab=vssa}
 T {miller compensation} 1100 -140 0 0 0.2 0.2 {}
-T {rz puts the zero near the output pole} 1100 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1100 0 0 0 {name=RZ l=100u w=0.5u b=0 m=1 model=rsil body=vssa spiceprefix=X}
+T {rz sets the zero below the output pole for phase lead} 1100 -120 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1100 0 0 0 {name=RZ l=150u w=0.5u b=0 m=1 model=rsil body=vssa spiceprefix=X}
 C {devices/lab_pin.sym} 1100 -30 0 0 {name=l29 lab=o1}
 C {devices/lab_pin.sym} 1100 30 0 0 {name=l30 lab=cz}
-C {sg13g2_pr/cap_cmim.sym} 1300 0 0 0 {name=CC model=cap_cmim w=48u l=48u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 0 0 0 {name=CC model=cap_cmim w=48u l=47u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 -30 0 0 {name=l31 lab=cz}
 C {devices/lab_pin.sym} 1300 30 0 0 {name=l32 lab=out}
 T {estimated wire loads} 1600 -60 0 0 0.2 0.2 {}
