@@ -133,8 +133,8 @@ The landed delay cell held the path to the ring within 9 to 122 ps over 10 misma
 
 Output amplifier margin by injection
 ------------------------------------
-By injection the loop had 51.7 degrees at ff_hot and -40 C against the 55 degree target, with the nulling zero near the output pole (stability bench, run loop_base). A 150 um nulling rsil (about 2 kohm) puts the zero below the output pole for phase lead, and a 48 by 47 um Miller capacitor holds the slowest closed loop (ss_cold at 125 C) at 13.0 MHz. That gives 57.0 to 72.9 degrees over every corner and temperature (run loop_v1, schematic with extracted followers). A nulling resistor of about 140 kohm made the loop unstable at every corner (-42 to -50 degrees). A longer rsil alone, or a lead capacitor across the feedback resistor, bought margin only by taking the slowest closed loop under 12 MHz or by widening the fastest one. The post-hold noise follows the closed loop's tail as well as its -3 dB point, so it rose from 279.1 to 284.5 uV at ff_hot and from 266.9 to 284.5 uV at ss_cold, both at 125 C (noise deck, run loop_noise_v1), and the estimate at ff_hot is 396.2 uV against the 400 uV row.
+By injection the loop had 51.7 degrees at ff_hot and -40 C against the 55 degree target, with the nulling zero near the output pole (stability bench, run loop_base). A 150 um nulling rsil and a 48 by 47 um Miller capacitor gave 57.0 to 72.9 degrees with the slowest closed loop at 13.0 MHz (ss_cold at 125 C, run loop_v1), but the post-hold noise rose from 279.1 to 284.5 uV at ff_hot and from 266.9 to 284.5 uV at ss_cold, both at 125 C (noise deck, run loop_noise_v1). The zero below the output pole stretches the closed loop's tail, and the noise follows that tail as well as the -3 dB point. The mirror load is now 28 by 1 um, with the old W/L and a quarter of its gate area, which lifts its pole about threefold (65 to 180 MHz at ff_hot and -40 C). With a 110 um nulling rsil and a 48 by 46 um capacitor the loop has 56.2 to 69.7 degrees and at least 12.7 MHz (run loop_v3), and the noise is 279.8 uV at ff_hot and 271.6 uV at ss_cold (run loop_noise_v3). A nulling resistor of about 140 kohm made the loop unstable at every corner (-42 to -50 degrees), and a lead capacitor across the feedback resistor bought margin only by taking the slowest closed loop under 12 MHz.
 
-Quieter mirror and trim sink
-----------------------------
-A 28 by 2 um mirror load cut the opamp's noise by about 4 uV and added about 1.7 degrees, but it doubled the systematic offset (5.4 to 7.0 mV against 2.7 to 3.6 mV at the three corners, amp bench), so the 56 by 2 um load stays. A 32 um long trim sink pair took about 2 uV off the post-hold noise, but its gate then charged from the 1.5 uA mirror about 0.4 us more slowly and the start-up settle time at tt went from 0.59 to 1.02 us (startup bench), so the sink stays at 8 um.
+Mirror and trim sink sizing
+---------------------------
+A 28 by 2 um mirror load, half the old W/L, doubled the systematic offset (5.4 to 7.0 mV against 2.7 to 3.6 mV at the three corners, amp bench), so the load keeps its W/L at 28 by 1 um. A 32 um long trim sink pair took about 2 uV off the post-hold noise, but its gate then charged from the 1.5 uA mirror about 0.4 us more slowly and the start-up settle time at tt went from 0.59 to 1.02 us (startup bench), so the sink stays at 8 um.

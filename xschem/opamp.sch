@@ -26,17 +26,17 @@ C {devices/lab_pin.sym} 180 0 0 0 {name=l5 lab=inn}
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l6 lab=d1}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l7 lab=vssa}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l8 lab=tail}
-T {load sized so d1 sits near o1, which keeps the systematic offset low} 400 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=M3 l=2u w=56u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X
+T {load W/L puts d1 near o1, and its short l keeps the mirror pole high} 400 -140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=M3 l=1u w=28u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=14.84p ad=10.64p ps=86.12u pd=57.52u}
+as=9.52p ad=5.32p ps=57.36u pd=28.76u}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l9 lab=d1}
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l10 lab=vdda}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l11 lab=vdda}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l12 lab=d1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=M4 l=2u w=56u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=M4 l=1u w=28u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=14.84p ad=10.64p ps=86.12u pd=57.52u}
+as=9.52p ad=5.32p ps=57.36u pd=28.76u}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l13 lab=d1}
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l14 lab=vdda}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l15 lab=vdda}
@@ -66,10 +66,10 @@ C {devices/lab_pin.sym} 820 250 0 0 {name=l27 lab=vssa}
 C {devices/lab_pin.sym} 820 280 0 0 {name=l28 lab=vssa}
 T {miller compensation} 1100 -140 0 0 0.2 0.2 {}
 T {rz sets the zero below the output pole for phase lead} 1100 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1100 0 0 0 {name=RZ l=150u w=0.5u b=0 m=1 model=rsil body=vssa spiceprefix=X}
+C {sg13g2_pr/rsil.sym} 1100 0 0 0 {name=RZ l=110u w=0.5u b=0 m=1 model=rsil body=vssa spiceprefix=X}
 C {devices/lab_pin.sym} 1100 -30 0 0 {name=l29 lab=o1}
 C {devices/lab_pin.sym} 1100 30 0 0 {name=l30 lab=cz}
-C {sg13g2_pr/cap_cmim.sym} 1300 0 0 0 {name=CC model=cap_cmim w=48u l=47u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 0 0 0 {name=CC model=cap_cmim w=48u l=46u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 -30 0 0 {name=l31 lab=cz}
 C {devices/lab_pin.sym} 1300 30 0 0 {name=l32 lab=out}
 T {estimated wire loads} 1600 -60 0 0 0.2 0.2 {}
