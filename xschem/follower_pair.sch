@@ -28,17 +28,17 @@ C {devices/lab_pin.sym} 320 -330 0 0 {name=l6 lab=vdda}
 C {devices/lab_pin.sym} 320 -300 0 0 {name=l7 lab=vdda}
 C {devices/lab_pin.sym} 320 -270 0 0 {name=l8 lab=out_ref}
 T {followers, well tied to the source} 0 -120 0 0 0.2 0.2 {}
-T {wide for a low vsg, which keeps the current source in saturation at vin 1.4 V at ss_cold} 0 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MFM l=0.5u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X
+T {narrow for a small pull on the hold node, yet wide enough to leave the current source 150 mV at vin 1.4 V at ss_cold} 0 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MFM l=0.5u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=18.2p ad=15.2p ps=103.64u pd=83.04u}
+as=10.6p ad=7.6p ps=62.12u pd=41.52u}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l9 lab=hold_main}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l10 lab=out_main}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l11 lab=out_main}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l12 lab=vssa}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=MFR l=0.5u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=MFR l=0.5u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=18.2p ad=15.2p ps=103.64u pd=83.04u}
+as=10.6p ad=7.6p ps=62.12u pd=41.52u}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l13 lab=hold_ref}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l14 lab=out_ref}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l15 lab=out_ref}
