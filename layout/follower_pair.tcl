@@ -39,8 +39,8 @@ set follower_pitch 0.88
 set row1 14.6
 set row2 20.58
 set main_a 14.5
-set replica 24.14
-set main_b 37.3
+set replica 22.38
+set main_b 32.02
 
 # current sources, two rows of 2-finger units, common centroid, dummy units at the ends
 device xcs1 0 $row1 $mirror_fingers 4.0 2.0
@@ -49,9 +49,9 @@ set order1 {main replica replica main main replica replica main main replica}
 set order2 {replica main main replica replica main main replica replica main}
 
 # followers, one well each: main halves either side of the replica
-device xfm1 $main_a 0 6 10.0 0.5
-device xfr $replica 0 10 10.0 0.5
-device xfm2 $main_b 0 6 10.0 0.5
+device xfm1 $main_a 0 4 10.0 0.5
+device xfr $replica 0 6 10.0 0.5
+device xfm2 $main_b 0 4 10.0 0.5
 
 # current source strips
 set supply_strips {1 23}
@@ -106,11 +106,11 @@ set follower_strap(vssa) {2.0 2.8}
 set follower_strap(main) {4.6 5.4}
 set follower_strap(replica) {7.2 8.0}
 set follower_left [expr {$main_a + 0.36}]
-set follower_right [expr {$main_b + 0.66 + $follower_pitch * 6}]
+set follower_right [expr {$main_b + 0.66 + $follower_pitch * 4}]
 foreach net {vssa main replica} {
     rect metal3 $follower_left [lindex $follower_strap($net) 0] $follower_right [lindex $follower_strap($net) 1]
 }
-foreach {x0 nf net} [list $main_a 6 main $replica 10 replica $main_b 6 main] {
+foreach {x0 nf net} [list $main_a 4 main $replica 6 replica $main_b 4 main] {
     set sources [list 0 $nf]
     set drains {}
     for {set k 1} {$k < $nf} {incr k} {
