@@ -30,7 +30,7 @@ vref vref_src 0 dc 1.2
 rref vref_src vref 50
 
 .control
-save time v(phi) v(vdda) v(xtrigger.q) v(trig) v(vanalog) v(vplage)
+save time v(phi) v(phib) v(vdda) v(xtrigger.q) v(trig) v(vanalog) v(vplage)
 tran 10p 155n 0 50p
 
 * rising phi edges in each trigger window
@@ -78,6 +78,18 @@ meas tran vplage_low min v(vplage) from=5n
 meas tran vplage_high max v(vplage) from=5n
 let vanalog_kick_mv = (vanalog_high - vanalog_low) * 1000
 let vplage_kick_mv = (vplage_high - vplage_low) * 1000
-print pulses_min pulses_max pulse_ns latch_mid_ns vanalog_kick_mv vplage_kick_mv
+
+* switch gates beyond the rails
+meas tran phi_top max v(phi) from=5n
+meas tran phi_bottom min v(phi) from=5n
+meas tran phib_top max v(phib) from=5n
+meas tran phib_bottom min v(phib) from=5n
+let beyond = vector(4)
+let beyond[0] = phi_top - v(vdda)[0]
+let beyond[1] = phib_top - v(vdda)[0]
+let beyond[2] = -phi_bottom
+let beyond[3] = -phib_bottom
+let gate_overshoot_mv = vecmax(beyond) * 1000
+print pulses_min pulses_max pulse_ns latch_mid_ns vanalog_kick_mv vplage_kick_mv gate_overshoot_mv
 .endc
 .end

@@ -183,74 +183,74 @@ C {devices/lab_pin.sym} 1220 100 0 0 {name=l93 lab=vssa}
 C {devices/lab_pin.sym} 1220 130 0 0 {name=l94 lab=vssa}
 T {switch driver} 1600 -420 0 0 0.2 0.2 {}
 T {min l here, because the falling phi edge is the sampling instant} 1600 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -200 0 0 {name=MP7 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -200 0 0 {name=MP7 l=0.45u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=1.36p ps=8.68u pd=8.68u}
+as=2.72p ad=1.52p ps=17.36u pd=8.76u}
 C {devices/lab_pin.sym} 1580 -200 0 0 {name=l95 lab=window}
 C {devices/lab_pin.sym} 1620 -230 0 0 {name=l96 lab=vdda}
 C {devices/lab_pin.sym} 1620 -200 0 0 {name=l97 lab=vdda}
 C {devices/lab_pin.sym} 1620 -170 0 0 {name=l98 lab=drive_a}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 -50 0 0 {name=MN7 l=0.45u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 -50 0 0 {name=MN7 l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=6.8p ad=3.8p ps=41.36u pd=20.76u}
+as=10.6p ad=7.6p ps=62.12u pd=41.52u}
 C {devices/lab_pin.sym} 1580 -50 0 0 {name=l99 lab=window}
 C {devices/lab_pin.sym} 1620 -80 0 0 {name=l100 lab=drive_a}
 C {devices/lab_pin.sym} 1620 -50 0 0 {name=l101 lab=vssa}
 C {devices/lab_pin.sym} 1620 -20 0 0 {name=l102 lab=vssa}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -200 0 0 {name=MP8 l=0.45u w=60u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -200 0 0 {name=MP8 l=0.45u w=120u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=14.4p ad=11.4p ps=82.88u pd=62.28u}
+as=25.8p ad=22.8p ps=145.2u pd=124.6u}
 C {devices/lab_pin.sym} 1780 -200 0 0 {name=l103 lab=drive_a}
 C {devices/lab_pin.sym} 1820 -230 0 0 {name=l104 lab=vdda}
 C {devices/lab_pin.sym} 1820 -200 0 0 {name=l105 lab=vdda}
 C {devices/lab_pin.sym} 1820 -170 0 0 {name=l106 lab=drive_b}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 -50 0 0 {name=MN8 l=0.45u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 -50 0 0 {name=MN8 l=0.45u w=12u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.04p ad=2.04p ps=12.68u pd=12.68u}
+as=4.08p ad=2.28p ps=25.36u pd=12.76u}
 C {devices/lab_pin.sym} 1780 -50 0 0 {name=l107 lab=drive_a}
 C {devices/lab_pin.sym} 1820 -80 0 0 {name=l108 lab=drive_b}
 C {devices/lab_pin.sym} 1820 -50 0 0 {name=l109 lab=vssa}
 C {devices/lab_pin.sym} 1820 -20 0 0 {name=l110 lab=vssa}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -200 0 0 {name=MP9 l=0.45u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -200 0 0 {name=MP9 l=0.45u w=48u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=4.24p ad=3.04p ps=26.12u pd=17.52u}
+as=10.92p ad=9.12p ps=63.64u pd=51.04u}
 C {devices/lab_pin.sym} 1980 -200 0 0 {name=l111 lab=drive_b}
 C {devices/lab_pin.sym} 2020 -230 0 0 {name=l112 lab=vdda}
 C {devices/lab_pin.sym} 2020 -200 0 0 {name=l113 lab=vdda}
 C {devices/lab_pin.sym} 2020 -170 0 0 {name=l114 lab=phi}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -50 0 0 {name=MN9 l=0.45u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -50 0 0 {name=MN9 l=0.45u w=120u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=14.4p ad=11.4p ps=82.88u pd=62.28u}
+as=25.8p ad=22.8p ps=145.2u pd=124.6u}
 C {devices/lab_pin.sym} 1980 -50 0 0 {name=l115 lab=drive_b}
 C {devices/lab_pin.sym} 2020 -80 0 0 {name=l116 lab=phi}
 C {devices/lab_pin.sym} 2020 -50 0 0 {name=l117 lab=vssa}
 C {devices/lab_pin.sym} 2020 -20 0 0 {name=l118 lab=vssa}
 T {dummy driver, one stage shorter} 2200 -420 0 0 0.2 0.2 {}
 T {skewed so that phib rises while phi falls} 2200 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -200 0 0 {name=MP10 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -200 0 0 {name=MP10 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
 C {devices/lab_pin.sym} 2180 -200 0 0 {name=l119 lab=window}
 C {devices/lab_pin.sym} 2220 -230 0 0 {name=l120 lab=vdda}
 C {devices/lab_pin.sym} 2220 -200 0 0 {name=l121 lab=vdda}
 C {devices/lab_pin.sym} 2220 -170 0 0 {name=l122 lab=dummy_a}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2200 -50 0 0 {name=MN10 l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 -50 0 0 {name=MN10 l=0.45u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72p ad=2.72p ps=16.68u pd=16.68u}
+as=5.44p ad=3.04p ps=33.36u pd=16.76u}
 C {devices/lab_pin.sym} 2180 -50 0 0 {name=l123 lab=window}
 C {devices/lab_pin.sym} 2220 -80 0 0 {name=l124 lab=dummy_a}
 C {devices/lab_pin.sym} 2220 -50 0 0 {name=l125 lab=vssa}
 C {devices/lab_pin.sym} 2220 -20 0 0 {name=l126 lab=vssa}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -200 0 0 {name=MP11 l=0.45u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 2400 -200 0 0 {name=MP11 l=0.45u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=10.6p ad=7.6p ps=62.12u pd=41.52u}
+as=18.2p ad=15.2p ps=103.6u pd=83.04u}
 C {devices/lab_pin.sym} 2380 -200 0 0 {name=l127 lab=dummy_a}
 C {devices/lab_pin.sym} 2420 -230 0 0 {name=l128 lab=vdda}
 C {devices/lab_pin.sym} 2420 -200 0 0 {name=l129 lab=vdda}
 C {devices/lab_pin.sym} 2420 -170 0 0 {name=l130 lab=phib}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 -50 0 0 {name=MN11 l=0.45u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 -50 0 0 {name=MN11 l=0.45u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72p ad=1.52p ps=17.36u pd=8.76u}
+as=4.24p ad=3.04p ps=26.12u pd=17.52u}
 C {devices/lab_pin.sym} 2380 -50 0 0 {name=l131 lab=dummy_a}
 C {devices/lab_pin.sym} 2420 -80 0 0 {name=l132 lab=phib}
 C {devices/lab_pin.sym} 2420 -50 0 0 {name=l133 lab=vssa}
