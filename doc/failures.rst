@@ -130,3 +130,15 @@ Raising the ring deck's step ceiling from 60 to 150 ps shortened every ring peri
 Delay cell sized for matching
 -----------------------------
 The landed delay cell held the path to the ring within 9 to 122 ps over 10 mismatch samples at tt, 5 of them outside 40 ps, and its control nodes sat 3.4 mV apart between the ring and the path (ring_match deck, run rm), because its parallel NMOS is 1 by 4 um and its source swings with every edge. Resized schematics with the parallel NMOS at 8 by 19 um and larger, its source on VSSA and kept in saturation, and a dummy copy of the series PMOS held the error within 17 ps in 10 samples in one sizing. That cell has twice the devices, and its ring took about 1.9 times the CPU a period (ring bench at VANALOG 0.3 V, schematic), which would put the capture's table far over the CI budget, so it has not replaced the landed cell and is not drawn.
+
+Track bandwidth against switch width
+------------------------------------
+With the hold capacitor at 13.2 um square (230 fF or more at cap bcs) and 40 um followers, the track bench at ss_cold and 125 C gave 2.26, 2.44 and 2.43 GHz on the schematic for switches of 60, 90 and 120 um with half-size dummies (runs s1_track_ss, s2_track_ss, s3_track_ss), and 2.38 GHz with the 90 um switch drawn and extracted (run f_track_ss_cold), against the 2.5 GHz target. VIN 1.4 V is the worst level, where the switch has about 0.7 V of overdrive at ss and 125 C, and beyond about 90 um the channel and junction capacitance that the switch and its dummy add to the hold node grow as fast as its conductance. The 90 um switch is kept, and the 2 GHz row holds with 19% margin.
+
+Post-hold noise by contributor
+------------------------------
+The noise deck gave 330 to 343 uV at 125 C with both cells extracted (runs f_noise_*), 342.5 uV at ff_hot against the 340 uV target. The kT/C part is 188 to 201 uV, but the post-hold part is 271 to 278 uV against 255 uV. Split by device from the same deck, the difference network gives 220 to 223 uV, the opamp 121 to 126 uV, the trim DAC 80 to 82 uV and the followers 51 to 55 uV, so the followers cannot bring it within budget on their own.
+
+Switch gate overshoot
+---------------------
+With the switch and dummy drivers doubled for the 90 um switch, phi rose 124 mV over VDDA at ff_hot and 152 mV at ss_cold at every pulse end (trigger deck, gate_overshoot_mv, runs d1_trig_*), against 50 mV. The final driver's gate rises while its PMOS is still on, and the gate-drain capacitance of both devices lifts phi before the NMOS takes it down. Doubling the drivers did not change this ratio, and a driver whose PMOS gate releases after its NMOS gate has turned on is the next step.
