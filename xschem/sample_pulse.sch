@@ -183,23 +183,23 @@ C {devices/lab_pin.sym} 1220 100 0 0 {name=l93 lab=vssa}
 C {devices/lab_pin.sym} 1220 130 0 0 {name=l94 lab=vssa}
 T {switch driver} 1600 -420 0 0 0.2 0.2 {}
 T {min l here, because the falling phi edge is the sampling instant} 1600 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -200 0 0 {name=MP7 l=0.45u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -200 0 0 {name=MP7 l=0.45u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.72p ad=1.52p ps=17.36u pd=8.76u}
+as=6.8p ad=3.8p ps=41.36u pd=20.76u}
 C {devices/lab_pin.sym} 1580 -200 0 0 {name=l95 lab=window}
 C {devices/lab_pin.sym} 1620 -230 0 0 {name=l96 lab=vdda}
 C {devices/lab_pin.sym} 1620 -200 0 0 {name=l97 lab=vdda}
 C {devices/lab_pin.sym} 1620 -170 0 0 {name=l98 lab=drive_a}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 -50 0 0 {name=MN7 l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 -50 0 0 {name=MN7 l=0.45u w=48u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=10.6p ad=7.6p ps=62.12u pd=41.52u}
+as=12.72p ad=9.12p ps=74.12u pd=49.52u}
 C {devices/lab_pin.sym} 1580 -50 0 0 {name=l99 lab=window}
 C {devices/lab_pin.sym} 1620 -80 0 0 {name=l100 lab=drive_a}
 C {devices/lab_pin.sym} 1620 -50 0 0 {name=l101 lab=vssa}
 C {devices/lab_pin.sym} 1620 -20 0 0 {name=l102 lab=vssa}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -200 0 0 {name=MP8 l=0.45u w=120u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -200 0 0 {name=MP8 l=0.45u w=160u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=25.8p ad=22.8p ps=145.2u pd=124.6u}
+as=33.4p ad=30.4p ps=186.7u pd=166.1u}
 C {devices/lab_pin.sym} 1780 -200 0 0 {name=l103 lab=drive_a}
 C {devices/lab_pin.sym} 1820 -230 0 0 {name=l104 lab=vdda}
 C {devices/lab_pin.sym} 1820 -200 0 0 {name=l105 lab=vdda}
@@ -214,17 +214,47 @@ C {devices/lab_pin.sym} 1820 -20 0 0 {name=l110 lab=vssa}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2000 -200 0 0 {name=MP9 l=0.45u w=48u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=10.92p ad=9.12p ps=63.64u pd=51.04u}
-C {devices/lab_pin.sym} 1980 -200 0 0 {name=l111 lab=drive_b}
+C {devices/lab_pin.sym} 1980 -200 0 0 {name=l111 lab=drive_p}
 C {devices/lab_pin.sym} 2020 -230 0 0 {name=l112 lab=vdda}
 C {devices/lab_pin.sym} 2020 -200 0 0 {name=l113 lab=vdda}
 C {devices/lab_pin.sym} 2020 -170 0 0 {name=l114 lab=phi}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -50 0 0 {name=MN9 l=0.45u w=120u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -50 0 0 {name=MN9 l=0.45u w=240u ng=24 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=25.8p ad=22.8p ps=145.2u pd=124.6u}
+as=48.6p ad=45.6p ps=269.7u pd=249.1u}
 C {devices/lab_pin.sym} 1980 -50 0 0 {name=l115 lab=drive_b}
-C {devices/lab_pin.sym} 2020 -80 0 0 {name=l116 lab=phi}
+C {devices/lab_pin.sym} 2020 -80 0 0 {name=l116 lab=phi_low}
 C {devices/lab_pin.sym} 2020 -50 0 0 {name=l117 lab=vssa}
 C {devices/lab_pin.sym} 2020 -20 0 0 {name=l118 lab=vssa}
+T {the phi pmos gets its own slower pull-up, so the nmos holds phi before the pmos lets go} 1700 160 0 0 0.2 0.2 {}
+T {and the pmos channel charge cannot lift the switch gates over vdda} 1700 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 250 0 0 {name=MP8B l=0.45u w=28u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=9.52p ad=5.32p ps=57.36u pd=28.76u}
+C {devices/lab_pin.sym} 1780 250 0 0 {name=l201 lab=drive_a}
+C {devices/lab_pin.sym} 1820 220 0 0 {name=l202 lab=vdda}
+C {devices/lab_pin.sym} 1820 250 0 0 {name=l203 lab=vdda}
+C {devices/lab_pin.sym} 1820 280 0 0 {name=l204 lab=drive_p}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 400 0 0 {name=MN8B l=0.45u w=12u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=4.08p ad=2.28p ps=25.36u pd=12.76u}
+C {devices/lab_pin.sym} 1780 400 0 0 {name=l205 lab=drive_a}
+C {devices/lab_pin.sym} 1820 370 0 0 {name=l206 lab=drive_p}
+C {devices/lab_pin.sym} 1820 400 0 0 {name=l207 lab=vssa}
+C {devices/lab_pin.sym} 1820 430 0 0 {name=l208 lab=vssa}
+C {sg13g2_pr/cap_cpara.sym} 5200 0 0 0 {name=CW20 model=cparasitic C=2f spiceprefix=X}
+C {devices/lab_pin.sym} 5200 -30 0 0 {name=l209 lab=drive_p}
+C {devices/lab_pin.sym} 5200 30 0 0 {name=l210 lab=vssa}
+T {cascode with its gate on vdda, so the rising drive_b kicks nothing into the switch gates} 1900 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 600 0 0 {name=MNC9 l=0.45u w=240u ng=24 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=48.6p ad=45.6p ps=269.7u pd=249.1u}
+C {devices/lab_pin.sym} 1980 600 0 0 {name=l211 lab=vdda}
+C {devices/lab_pin.sym} 2020 570 0 0 {name=l212 lab=phi}
+C {devices/lab_pin.sym} 2020 600 0 0 {name=l213 lab=vssa}
+C {devices/lab_pin.sym} 2020 630 0 0 {name=l214 lab=phi_low}
+C {sg13g2_pr/cap_cpara.sym} 5300 0 0 0 {name=CW21 model=cparasitic C=1f spiceprefix=X}
+C {devices/lab_pin.sym} 5300 -30 0 0 {name=l215 lab=phi_low}
+C {devices/lab_pin.sym} 5300 30 0 0 {name=l216 lab=vssa}
 T {dummy driver, one stage shorter} 2200 -420 0 0 0.2 0.2 {}
 T {skewed so that phib rises while phi falls} 2200 -400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -200 0 0 {name=MP10 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
@@ -234,9 +264,9 @@ C {devices/lab_pin.sym} 2180 -200 0 0 {name=l119 lab=window}
 C {devices/lab_pin.sym} 2220 -230 0 0 {name=l120 lab=vdda}
 C {devices/lab_pin.sym} 2220 -200 0 0 {name=l121 lab=vdda}
 C {devices/lab_pin.sym} 2220 -170 0 0 {name=l122 lab=dummy_a}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2200 -50 0 0 {name=MN10 l=0.45u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 -50 0 0 {name=MN10 l=0.45u w=12u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=5.44p ad=3.04p ps=33.36u pd=16.76u}
+as=4.08p ad=2.28p ps=25.36u pd=12.76u}
 C {devices/lab_pin.sym} 2180 -50 0 0 {name=l123 lab=window}
 C {devices/lab_pin.sym} 2220 -80 0 0 {name=l124 lab=dummy_a}
 C {devices/lab_pin.sym} 2220 -50 0 0 {name=l125 lab=vssa}
