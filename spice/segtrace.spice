@@ -29,7 +29,12 @@ xpulse delayed phi phib clear_b pbias vdda vssa sample_pulse
 
 * samplers, main on the probed node and replica on VREF
 xsample_main vin hold_main phi phib vssa sampler
-xsample_ref vref hold_ref phi phib vssa sampler
+xsample_ref vref_sample hold_ref phi phib vssa sampler
+
+* the replica takes VREF through its own 18 ohm branch from the pin. Without it the
+* replica switch sees the network's and the trim loop's capacitance on VREF, which
+* takes a larger share of its channel charge than VIN takes from the main switch.
+xvref_sample vref vref_sample vssa rsil w=8u l=19u b=0 m=1
 
 * hold wires, estimated: the samplers sit side by side over the follower pair, about
 * 40 um of metal3 from each hold plate to its follower gate
