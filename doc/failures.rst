@@ -141,4 +141,12 @@ The noise deck gave 330 to 343 uV at 125 C with both cells extracted (runs f_noi
 
 Switch gate overshoot
 ---------------------
-With the switch and dummy drivers doubled for the 90 um switch, phi rose 124 mV over VDDA at ff_hot and 152 mV at ss_cold at every pulse end (trigger deck, gate_overshoot_mv, runs d1_trig_*), against 50 mV. The final driver's gate rises while its PMOS is still on, and the gate-drain capacitance of both devices lifts phi before the NMOS takes it down. Doubling the drivers did not change this ratio, and a driver whose PMOS gate releases after its NMOS gate has turned on is the next step.
+With the switch and dummy drivers doubled for the 90 um switch, phi rose 124 mV over VDDA at ff_hot and 152 mV at ss_cold at every pulse end (trigger deck, gate_overshoot_mv, runs d1_trig_*), against 50 mV. The final driver's pmos dumped half its channel charge into the switch gates when it turned off, before the nmos held them, and the nmos gate-drain capacitance coupled the rising drive into them as well. The phi pmos now has its own gate drive that rises after the nmos gate, the phi nmos is cascoded by a device whose gate is on VDDA, and the chain was rebalanced for the pulse width and the dummy edge, which gives 38 to 43 mV (runs g_trig_*).
+
+Gate fall and dummy alignment at ff_hot
+---------------------------------------
+With the cascoded driver the gate falls in 52 to 54 ps at ff_hot against 50 ps, and phib leads phi by up to 21.6 ps against 20 ps (pedestal deck on the whole probe, run p5_ped_ff); tt and ss_cold give 36 to 44 ps and 10 to 11 ps. Larger driver devices that sped the fall also narrowed the pulse below 1.5 ns at ff_hot (runs d14 and d16), because the extra gate load slowed the rising edge path more than the falling one.
+
+Pedestal match with the top-level loads
+---------------------------------------
+With the 90 um switch, the replica's pedestal differed from the main's by 20.0, 13.2 and 23.7 mV at tt, ss_cold and ff_hot at VIN = VREF = 1.2 V (pedestal deck on the whole probe, runs p1_ped_tt and p0_ped_*). The capacitance that the network and the trim loop put on VREF takes a larger share of the replica switch's channel charge than the 50 ohm VIN source takes from the main switch. A series rsil of its own between the pin and the replica gave -4.1, -6.0 and +2.0 mV at 18 ohm (runs p5_ped_*), +1.3, -3.4 and +10.2 mV at 24 ohm, and +11 and +37.5 mV at 37 and 101 ohm at tt. The charge split follows the source resistance at about 0.8 mV an ohm, and no single value holds all three corners within 2 mV.
