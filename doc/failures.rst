@@ -138,3 +138,23 @@ By injection the loop had 51.7 degrees at ff_hot and -40 C against the 55 degree
 Mirror and trim sink sizing
 ---------------------------
 A 28 by 2 um mirror load, half the old W/L, doubled the systematic offset (5.4 to 7.0 mV against 2.7 to 3.6 mV at the three corners, amp bench), so the load keeps its W/L at 28 by 1 um. A 32 um long trim sink pair took about 2 uV off the post-hold noise, but its gate then charged from the 1.5 uA mirror about 0.4 us more slowly and the start-up settle time at tt went from 0.59 to 1.02 us (startup bench), so the sink stays at 8 um.
+
+Track bandwidth against switch width
+------------------------------------
+With the hold capacitor at 13.2 um square (230 fF or more at cap bcs) and 40 um followers, the track bench at ss_cold and 125 C gave 2.26, 2.44 and 2.43 GHz on the schematic for switches of 60, 90 and 120 um with half-size dummies (runs s1_track_ss, s2_track_ss, s3_track_ss), and 2.38 GHz with the 90 um switch drawn and extracted (run f_track_ss_cold), against the 2.5 GHz target. VIN 1.4 V is the worst level, where the switch has about 0.7 V of overdrive at ss and 125 C, and beyond about 90 um the channel and junction capacitance that the switch and its dummy add to the hold node grow as fast as its conductance. The 90 um switch is kept, and the 2 GHz row holds with 19% margin.
+
+Post-hold noise by contributor
+------------------------------
+The noise deck gave 330 to 343 uV at 125 C with both cells extracted (runs f_noise_*), 342.5 uV at ff_hot against the 340 uV target. The kT/C part is 188 to 201 uV, but the post-hold part is 271 to 278 uV against 255 uV. Split by device from the same deck, the difference network gives 220 to 223 uV, the opamp 121 to 126 uV, the trim DAC 80 to 82 uV and the followers 51 to 55 uV, so the followers cannot bring it within budget on their own.
+
+Switch gate overshoot
+---------------------
+With the switch and dummy drivers doubled for the 90 um switch, phi rose 124 mV over VDDA at ff_hot and 152 mV at ss_cold at every pulse end (trigger deck, gate_overshoot_mv, runs d1_trig_*), against 50 mV. The final driver's pmos dumped half its channel charge into the switch gates when it turned off, before the nmos held them, and the nmos gate-drain capacitance coupled the rising drive into them as well. The phi pmos now has its own gate drive that rises after the nmos gate, the phi nmos is cascoded by a device whose gate is on VDDA, and the chain was rebalanced for the pulse width and the dummy edge, which gives 38 to 43 mV (runs g_trig_*).
+
+Gate fall and dummy alignment at ff_hot
+---------------------------------------
+With the cascoded driver the gate falls in 52 to 54 ps at ff_hot against 50 ps, and phib leads phi by up to 21.6 ps against 20 ps (pedestal deck on the whole probe, run p5_ped_ff); tt and ss_cold give 36 to 44 ps and 10 to 11 ps. Larger driver devices that sped the fall also narrowed the pulse below 1.5 ns at ff_hot (runs d14 and d16), because the extra gate load slowed the rising edge path more than the falling one.
+
+Pedestal match with the top-level loads
+---------------------------------------
+With the 90 um switch, the replica's pedestal differed from the main's by 20.0, 13.2 and 23.7 mV at tt, ss_cold and ff_hot at VIN = VREF = 1.2 V (pedestal deck on the whole probe, runs p1_ped_tt and p0_ped_*). The capacitance that the network and the trim loop put on VREF takes a larger share of the replica switch's channel charge than the 50 ohm VIN source takes from the main switch. A series rsil of its own between the pin and the replica gave -4.1, -6.0 and +2.0 mV at 18 ohm (runs p5_ped_*), +1.3, -3.4 and +10.2 mV at 24 ohm, and +11 and +37.5 mV at 37 and 101 ohm at tt. The charge split follows the source resistance at about 0.8 mV an ohm, and no single value holds all three corners within 2 mV.
