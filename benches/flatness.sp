@@ -20,7 +20,7 @@ ibias vdda ibias dc 10u
 vtrig trig_src 0 pulse(0 {vdd} 5n 200p 200p 10n 50n)
 rtrig trig_src trig 50
 
-* input, EMF behind 50 ohm: a level, a step just before or after the switch opens, and a tone
+* input, EMF behind 50 ohm: a level, a step while the switch is open, and a tone
 vdc vin_dc 0 dc 1.2
 vstep vin_step vin_dc pwl(0 0 1 0)
 vtone vin_src vin_step sin(0 0 100meg 0 0 0)
@@ -75,10 +75,10 @@ let follower_closed = 0
 let follower_end = 0
 let follower_gain = 0
 let remaining = 0
-let t_final = 0
 let hold_dc = 0
 let follower_dc = 0
-let follower_final = 0
+let follower_early = 0
+let follower_late = 0
 let hold_settled = 0
 let follower_settled = 0
 let early = 0
@@ -118,51 +118,49 @@ if opened < 0 or closed < opened or hold_dc < 0 or follower_dc < 0
   let fail = 1
 end
 
-* a 100 mV step 1.5 ns before the gate falls, after which the follower has settled when the
-* switch opens; its output's tail while tracking gives the follower's time constant
-let t_step = closed - 1.5e-9
+* a 100 mV step 1.2 ns before the gate falls, after which the follower has settled when the
+* switch opens, and the same step 500 ps before the gate falls; the gate edges and the switch's
+* own charge disturb both runs alike, so the difference of the follower outputs is the later
+* step's remaining tail, and the difference of the held values after release is the pull
+let t_step = closed - 1.2e-9
 let t_edge = t_step + 20e-12
 alter @vstep[pwl] = [ 0 0 $&t_step 0 $&t_edge $&step ]
 tran 20p 100n 0 100p
-let t_early = t_step + 300e-12
-let t_late = t_step + 600e-12
-* the switch starts to open some 100 ps before the gate's midpoint
-let t_final = closed - 200e-12
+let t_early = closed - 300e-12
+let t_late = closed - 50e-12
 let early = -1
 let late = -1
-let follower_final = -1
 let hold_settled = -1
 let follower_settled = -1
 let follower_end = -1
 meas tran early find v(xdut.xprobe.out_main) at=$&t_early
 meas tran late find v(xdut.xprobe.out_main) at=$&t_late
-meas tran follower_final find v(xdut.xprobe.out_main) at=$&t_final
 meas tran hold_settled find v(xdut.xprobe.hold_main) at=$&read_at
 meas tran follower_settled find v(xdut.xprobe.out_main) at=$&closed
 meas tran follower_end find v(xdut.xprobe.out_main) at=$&read_at
-if early < 0 or late < 0 or follower_final < 0
+if early < 0 or late < 0 or hold_settled < 0 or follower_settled < 0 or follower_end < 0
   let fail = 1
 end
-if hold_settled < 0 or follower_settled < 0 or follower_end < 0
-  let fail = 1
-end
-let follower_ps = 300 / ln((follower_final - early) / (follower_final - late))
+let follower_early = early
+let follower_late = late
 let follower_gain = (follower_end - follower_dc) / (hold_settled - hold_dc)
 
-* the same step 300 ps before the gate falls: the switch's own charge disturbs both runs alike,
-* so the difference of the follower outputs at the gate fall is what the follower still had to
-* move, and the difference of the held values after release is the pull
-let t_step = closed - 300e-12
+let t_step = closed - 500e-12
 let t_edge = t_step + 20e-12
 alter @vstep[pwl] = [ 0 0 $&t_step 0 $&t_edge $&step ]
 tran 20p 100n 0 100p
+let early = -1
+let late = -1
 let hold_end = -1
 let follower_closed = -1
+meas tran early find v(xdut.xprobe.out_main) at=$&t_early
+meas tran late find v(xdut.xprobe.out_main) at=$&t_late
 meas tran hold_end find v(xdut.xprobe.hold_main) at=$&read_at
 meas tran follower_closed find v(xdut.xprobe.out_main) at=$&closed
-if hold_end < 0 or follower_closed < 0
+if early < 0 or late < 0 or hold_end < 0 or follower_closed < 0
   let fail = 1
 end
+let follower_ps = 250 / ln((follower_early - early) / (follower_late - late))
 let remaining = (follower_settled - follower_closed) / follower_gain
 let pull_k = (hold_end - hold_settled) / remaining
 alter @vstep[pwl] = [ 0 0 1 0 ]
