@@ -89,7 +89,11 @@ The trim procedure (segtrace.trim) applies VIN = 1.0 V and 1.4 V at code 16 and 
 Error model
 -----------
 
-The model (segtrace.model) renders what the probe reads for any repeated input. A sample is the input through the track-mode pole at the sampling instant, passed through VOUT = g (VIN - VREF) + c (VIN - VREF)^2 + VREF + o, with kT/C and post-hold noise added and the output amplifier's settling from the previous reading. The sampling instant is the table's delay at each VANALOG plus a fixed path latency. The capture command takes every parameter from a block deck at the run's corner and temperature, and none from the capture that it is compared with.
+The model (segtrace.model) renders what the probe reads for any repeated input. A sample is the input through the track-mode pole at the sampling instant, pulled by the follower, and passed through VOUT = g (VIN - VREF) + c (VIN - VREF)^2 + VREF + o, with kT/C and post-hold noise added and the output amplifier's settling from the previous reading. The capture command takes every parameter from a block deck at the run's corner and temperature, and none from the capture that it is compared with.
+
+The follower's gate capacitance ties its isolated hold node to its own output, which lags the hold by a pole t. When the switch opens, the hold moves by k of what the follower output still has to move, so the held value is v + k (v - v_f), where v_f is the hold's waveform through the follower's pole. Against frequency this is 1 + k jwt / (1 + jwt), a rise that the DC trim cannot see and that grows up to about 500 MHz.
+
+The sampling instant is the table's delay at each VANALOG plus a path latency measured where the switch really samples. The aperture deck finds the effective instant, at which the input equalled the held value less its DC pedestal, on the capture's own tone crossing 1.2 V rising and falling, after the capture's lead-in. That instant already holds the track lag, the switch's turn-off and the pull's delay at 100 MHz. The model therefore samples at that instant plus the track pole's delay and less the pull's delay at 100 MHz, so that both poles act in full at every frequency without counting the measured delay twice.
 
 .. list-table::
    :header-rows: 1
@@ -101,8 +105,14 @@ The model (segtrace.model) renders what the probe reads for any repeated input. 
      - transfer
      - the probe path samples and holds 1.1, 1.2 and 1.3 V through sample_pulse with the 27 C trim code, at the run's temperature, and the second sample of each level is read
    * - latency
+     - aperture
+     - the probe path with the output amplifier, the capture's tone at 1.2 V rising and falling through the first kept sampling instant; gate fall of the first kept trigger less the table's delay there, plus the effective instant less that fall (aperture_ps)
+   * - k, t
+     - flatness
+     - a 100 mV input step 1.2 ns and 0.5 ns before the gate falls; the follower outputs' difference gives t from its tail and the remaining change at the fall, and the held values' difference after release is the pull (pull_k, follower_ps)
+   * - first pulse
      - latency
-     - trigger_buffer, delay_cell and sample_pulse with both samplers and the follower pair on pbias, eight triggers; gate fall of the first kept trigger after the capture's lead-in, less the table's delay there, and that instant against the eighth trigger's (first_shift_ps)
+     - trigger_buffer, delay_cell and sample_pulse with both samplers and the follower pair on pbias, eight triggers; the first kept trigger's gate fall against the eighth trigger's (first_shift_ps), printed and not used by the model
    * - track pole
      - track
      - -3 dB frequency at VIN 1.2 V
@@ -114,6 +124,86 @@ The model (segtrace.model) renders what the probe reads for any repeated input. 
      - kT/C of both holds plus the post-hold chain from .noise, an estimate
 
 The transistor capture and the model's render are both reconstructed with the same 27 C trim line, so offset drift and gain error show in both.
+
+Equivalent-time response
+------------------------
+
+The reconstructed amplitude depends on the input's frequency through the track pole and the follower's pull, and the two act in opposite directions. The flatness deck holds the delay at the capture's first VANALOG and feeds tones of 2.5, 42.5, 202.5 and 502.5 MHz, each of n + 1/8 periods a trigger, so that every tone steps its phase by 45 degrees a trigger and the output's settling loss is the same for all. Each tone gets a lead-in and eight readings, and the amplitude of the first harmonic over the eight is taken against the 2.5 MHz tone's. The table below is from the flatness bench, with the sampler and follower pair extracted and the other cells schematic (runs fl_tt2, fl_ss_cold and fl_ff_hot).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 42.5 MHz
+     - 202.5 MHz
+     - 502.5 MHz
+     - pull_k
+     - follower_ps
+   * - tt
+     - 0.985
+     - 0.994
+     - 1.010
+     - 0.12
+     - 196
+   * - ss_cold
+     - 0.985
+     - 0.995
+     - 1.011
+     - 0.12
+     - 191
+   * - ff_hot
+     - 0.985
+     - 0.996
+     - 1.022
+     - 0.13
+     - 217
+
+The pull_k and follower_ps columns come from the same deck's step runs (run fl0_*, with the deck's tones turned off). The 42.5 MHz tone reads about 1.5% low at every corner. At that frequency the pull and the track pole are both under 0.1%, so the loss comes from the input's coupling into the held node during the 48 ns hold, which differs between tones with the input's phase at the read.
+
+Noise
+-----
+
+The noise per sample is an estimate, because ngspice has no periodic noise analysis: kT/C of both hold capacitors by formula plus the post-hold chain from .noise in hold, referred to the input through the measured gain. The split below is at 125 C, with the sampler and follower pair extracted and the other cells schematic (noise bench, runs g_noise_*).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Contributor (uV rms)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - kT/C, both holds
+     - 193.6
+     - 187.6
+     - 200.6
+   * - difference network
+     - 221
+     - 220
+     - 223
+   * - opamp
+     - 123
+     - 121
+     - 126
+   * - trim DAC
+     - 81
+     - 82
+     - 80
+   * - followers
+     - 53
+     - 51
+     - 55
+   * - each sampler in hold
+     - 24
+     - 21
+     - 28
+   * - bias
+     - 15
+     - 15
+     - 14
+   * - total estimate
+     - 335.1
+     - 329.9
+     - 342.5
 
 Long records
 ------------
