@@ -163,7 +163,7 @@ The pull_k and follower_ps columns come from the same deck's step runs (run fl0_
 Noise
 -----
 
-The noise per sample is an estimate, because ngspice has no periodic noise analysis: kT/C of both hold capacitors by formula plus the post-hold chain from .noise in hold, referred to the input through the measured gain. The split below is at 125 C, with the sampler and follower pair extracted and the other cells schematic (noise bench, runs g_noise_*).
+The noise per sample is an estimate, because ngspice has no periodic noise analysis: kT/C of both hold capacitors by formula plus the post-hold chain from .noise in hold, referred to the input through the measured gain. The split below is at 125 C, with the sampler and follower pair extracted and the other cells schematic (noise bench, runs g_noise_*). The totals are the deck's own figures, while the split by block was summed from the deck's per-device noise by a script that is not part of the project, so it is not checked in CI.
 
 .. list-table::
    :header-rows: 1
