@@ -136,7 +136,7 @@ The landed design was read as netlists, benches and code, and run at every corne
      - The stability deck broke the loop at the opamp gate, which dropped the input pair's load and read 5 to 6 degrees high.
      - serious
      - Both loops are opened at an input transistor's gate by Tian's injection with every load in place, and the deck prints phase and gain margins for each loop and the closed-loop bandwidth.
-     - stability bench at every corner and at -40, 27 and 125 C (52.5 degrees at ff_hot and -40 C against the 50 degree row in CI run ci_34dc8a3, schematic with extracted followers); the 55 degree margin is not met yet at ff_hot
+     - stability bench at every corner and at -40, 27 and 125 C; the opamp's mirror load is 28 by 1 um, with the old W/L and a quarter of its gate area, and its nulling rsil 110 um, which gives 56.2 to 69.7 degrees with the slowest closed loop at 12.7 MHz (runs loop_v3, schematic with extracted followers), held by the project rows loop_margin (55 degrees) and closed_loop (12 MHz)
    * - 22
      - The model was rendered and reconstructed with the same trim line, so its gain and offset cancelled, and its latency came from the capture under judgement.
      - serious
@@ -167,6 +167,36 @@ The landed design was read as netlists, benches and code, and run at every corne
      - serious
      - The first kept instant is steady (finding 20), interpolation stays within about 12 ps over the span above the knee (offline check of four evenly placed entries against path sweeps in 0.1 V steps at each corner), and the timing row holds the whole. A table at PERIODS 4 would cost about 15 CPU-minutes more a corner than CI can afford, so the counter samples its gate on both REFCLK edges and counts half cycles, which gives 13 ps a count at PERIODS 3 over the same ring periods.
      - capture bench timing_error_ps; counter bench cases with odd counts of half cycles, which a counter of whole cycles cannot give
+   * - 25, 33
+     - The main and replica pedestals differed by 9.8 mV at tt with the top-level loads, because VREF also feeds the network and the trim loop, while the match was to be judged at 0.3 and 1.4 V, where the main pedestal follows the switch overdrive.
+     - serious
+     - The replica sampler takes VREF through its own rsil from the pin, and the pedestal deck judges the match at VIN = VREF = 1.2 V with every top-level load (project row pedestal_match, 2 mV), reporting the main pedestal's change at 0.3 and 1.4 V as a pedestal gain.
+     - pedestal bench (-4.1, -6.0 and +2.0 mV at tt, ss_cold and ff_hot with an 18 ohm branch, runs p5_ped_*, sampler and follower pair extracted); open in signoff/pending
+   * - 26
+     - phi rose 160 mV over VDDA at every pulse.
+     - serious
+     - The phi pmos has its own gate drive that rises after the nmos gate, and the phi nmos is cascoded by a device whose gate is on VDDA (project row gate_overshoot, 50 mV).
+     - trigger bench gate_overshoot_mv (38 to 43 mV at the three corners, runs g_trig_*)
+   * - 27, 32, 46
+     - The noise estimate had 2% margin and the bandwidth 4%, and the budgets that were to restore the margin summed above it and left the follower's gate out of the hold node.
+     - serious
+     - The hold capacitor is 13.2 um square (237 fF at cap bcs), so kT/C of both holds is 188 to 201 uV at 125 C, the switch is 90 um with a 45 um dummy, and the followers are halved to 40 um. Project rows noise_margin (340 uV) and bandwidth_margin (2.5 GHz) hold the margins.
+     - noise bench (330 to 343 uV, runs g_noise_*) and track bench (2.385 GHz at ss_cold and 125 C, run g_track_ss_cold), sampler and follower pair extracted; both margins are open in signoff/pending, bandwidth after three recorded switch sizings
+   * - 40, 43, 47
+     - The model sampled 40 ps before phi's fall while the switch's effective instant fell 11 to 38 ps after it, so its 100 MHz fit lagged the transistors' by 65 to 91 ps. A model with both the measured instant and a pull term would count the pull's delay twice.
+     - serious
+     - The aperture deck measures the effective instant on the capture's own tone, rising and falling through 1.2 V after the lead-in, with the output amplifier loading the followers. The model samples there, plus the track pole's delay and less the pull's delay at 100 MHz, so both poles act in full at every frequency. A run with 1 ps steps over the kept trigger prints the 100 ps step's shift once. A project row model_margin holds the model to 2 mV.
+     - capture bench model_diff_mv (1.17 mV at tt and 1.34 mV at ff_hot with the landed probe head, runs cap_tt2 and cap_ff; 1.37 mV at tt with the resized one, run cap_tt3); aperture deck at tt (19.6 ps after the fall with 100 ps steps and 20.2 ps with 1 ps steps, the 100 ps steps' effective instant 18.3 ps early, run ap_tt, landed probe head); pytest cases for the pull's response and the kept instant
+   * - 41, 44, 45, 48
+     - The follower pulled its hold node by 0.32 of its late change, so a 240 MHz tone read 2.6% high and the model did not follow, and a flatness figure taken against DC or fitted from amplitudes could not see or separate the pull.
+     - serious
+     - The followers are halved to 40 um, so k falls to about 0.12 with the follower's pole near 200 ps. The flatness deck compares tones of n + 1/8 periods a trigger, each after a lead-in, against a 2.5 MHz tone (project rows amplitude_flatness, 0.97 to 1.03), and takes k and the pole from two input steps before the gate falls. The model carries held = v + k (v - v_f), and a 200 MHz capture at tt is held to 2 mV (project row model_margin_200).
+     - flatness bench (0.985 to 1.022 at every corner, runs fl_*, sampler and follower pair extracted); capture_200 bench (1.24 mV at tt, run c200_tt, landed probe head); pytest cases for k and its doubling
+   * - 42
+     - CI was timed with two other simulations running, which added about half to its CPU time, and was held to 150 CPU-minutes while the plan's ledger is 180.
+     - moderate
+     - CI is timed with nothing else running, against 180 CPU-minutes.
+     - .ci/run time in the README
    * - 36, 37
      - The ring averages six cells and cannot see the path cell's own mismatch, and the parallel NMOS that sets the slope is 1 by 4 um.
      - serious
