@@ -16,7 +16,7 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all netlists rtl layouts capture plots long-record test pytest signoff clean
+.PHONY: all netlists rtl layouts capture plots long-record datasheet-runs test pytest signoff clean
 
 all: netlists rtl layouts
 
@@ -55,6 +55,12 @@ plots:
 RUN ?= build/signoff/capture
 long-record:
 	$(PYTHON) -m segbench.long_record $(RUN)
+
+# the aperture deck with its three levels and 1 ps steps at tt, and the hv device stress
+# during a capture at ff_hot, outside CI
+datasheet-runs: all
+	signoff sim benches/datasheet.toml aperture --corner tt --out build/signoff/aperture
+	signoff sim benches/datasheet.toml stress --corner ff_hot --out build/signoff/stress
 
 pytest:
 	$(PYTHON) -m pytest -q tests
