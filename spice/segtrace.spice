@@ -29,12 +29,18 @@ xpulse delayed phi phib clear_b pbias vdda vssa sample_pulse
 
 * samplers, main on the probed node and replica on VREF
 xsample_main vin hold_main phi phib vssa sampler
-xsample_ref vref_sample hold_ref phi phib vssa sampler
+xsample_ref vref_replica hold_ref phi phib vssa sampler
 
-* the replica takes VREF through its own 18 ohm branch from the pin. Without it the
-* replica switch sees the network's and the trim loop's capacitance on VREF, which
-* takes a larger share of its channel charge than VIN takes from the main switch.
-xvref_sample vref vref_sample vssa rsil w=8u l=19u b=0 m=1
+* VREF branches
+* The network and the trim loop take VREF through 400 ohm onto their own 2.4 pF, so
+* that the pin carries only the replica switch, as VIN carries only the main one.
+* The pedestal moves about 1 mV an ohm of source resistance at the switch edge, and
+* the 400 ohm leaves 44.4 ohm on the pin, so 4.7 ohm in front of the replica brings
+* its source back near 50 ohm. Both resistors are narrow to keep their body
+* capacitance off the pin, where each fF costs about 0.2 mV of pedestal.
+xvref_replica vref vref_replica vssa rsil w=4u l=1.4u b=0 m=1
+xvref_network vref vref_network vssa rsil w=0.5u l=27.8u b=0 m=1
+xcap_vref vref_network vssa cap_cmim w=40u l=40u m=1
 
 * hold wires, estimated: the samplers sit side by side over the follower pair, about
 * 40 um of metal3 from each hold plate to its follower gate
@@ -43,7 +49,7 @@ xwire_ref hold_ref vssa cparasitic C=5f
 
 * followers and output amplifier
 xfollow hold_main hold_ref out_main out_ref pbias vdda vssa follower_pair
-xamp out_main out_ref vref trim4 trim3 trim2 trim1 trim0 vout nbias vdda vssa output_amp
+xamp out_main out_ref vref_network trim4 trim3 trim2 trim1 trim0 vout nbias vdda vssa output_amp
 
 * control line filters
 * about 1.8 pF each, so switching kickback barely moves the delay controls
