@@ -40,6 +40,7 @@ cload vout 0 10p
 
 .control
 save v(xdut.xprobe.phi) v(xdut.xprobe.phib) v(xdut.xprobe.hold_main) v(xdut.xprobe.hold_ref) v(vdda)
+save v(vref) v(xdut.xprobe.vref_network)
 set valid = 1
 set slowest = 0
 set skew = 0
@@ -81,6 +82,15 @@ while k < 3
     if k = 0
       set pedestal = $&pedestal
       set mismatch = $&mismatch
+      let pin = -1
+      let network = -1
+      meas tran pin find v(vref) at=$&late
+      meas tran network find v(xdut.xprobe.vref_network) at=$&late
+      if pin <= 0 or network <= 0
+        set valid = 0
+      end
+      let branch = (network - pin) * 1000
+      set branch = $&branch
     end
     if k = 1
       set pedestal_low = $&pedestal
@@ -103,6 +113,7 @@ end
 if $valid > 0
   echo pedestal_mv = $pedestal
   echo pedestal_mismatch_mv = $mismatch
+  echo vref_branch_mv = $branch
   let gain_pct = ($pedestal_high - $pedestal_low) / 1.1 / 10
   echo pedestal_gain_pct = $&gain_pct
   echo phi_fall_ps = $slowest
