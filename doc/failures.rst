@@ -158,3 +158,11 @@ With the cascoded driver the gate falls in 52 to 54 ps at ff_hot against 50 ps, 
 Pedestal match with the top-level loads
 ---------------------------------------
 With the 90 um switch, the replica's pedestal differed from the main's by 20.0, 13.2 and 23.7 mV at tt, ss_cold and ff_hot at VIN = VREF = 1.2 V (pedestal deck on the whole probe, runs p1_ped_tt and p0_ped_*). The capacitance that the network and the trim loop put on VREF takes a larger share of the replica switch's channel charge than the 50 ohm VIN source takes from the main switch. A series rsil of its own between the pin and the replica gave -4.1, -6.0 and +2.0 mV at 18 ohm (runs p5_ped_*), +1.3, -3.4 and +10.2 mV at 24 ohm, and +11 and +37.5 mV at 37 and 101 ohm at tt. The charge split follows the source resistance at about 0.8 mV an ohm, and no single value holds all three corners within 2 mV.
+
+Isolation branch on VREF without a series resistor
+--------------------------------------------------
+With the replica switch alone on the VREF pin and the network and trim loop behind 400 ohm and 2.4 pF, the pedestals still differed by -5.0 mV at tt (pedestal deck at 1.2 V, scratch run P1), because the pin then sees 50 ohm in parallel with 400 ohm. Wide branch resistors were worse, since their body capacitance sits on the pin: a 2 by 142 um rsil left open at its far end moved the match by -5.6 mV, and a 4 um square cap_cmim on the pin by -5.2 mV, about 0.2 mV a fF. The branch resistor is now 0.5 um wide, and 4.7 ohm in front of the replica brings its source back near 50 ohm.
+
+VREF branch at the crossing corners
+-----------------------------------
+With that branch the match is -0.72, -0.58 and +0.92 mV at tt, ss_cold and ff_hot (runs a2_ped_*), but -8.5 mV at ff, 3.6 V and -40 C with bcs passives and +1.5 mV at ss, 3.0 V and 125 C with wcs passives (scratch decks from the same runs, 1.2 V only). Both rsil resistors follow their corner and their 3100 ppm/K coefficient while the 50 ohm sources do not, so the replica's source resistance moves by about 10 ohm for a unit change of rsil, at 0.5 (ss) to 1.5 mV an ohm (ff). At tt the match moves from -3.4 mV at -40 C to +1.6 mV at 125 C. The 18 ohm series branch that it replaced gave -16.1 and -6.4 mV at those crossings and -9.6 to -2.4 mV over temperature at tt.
