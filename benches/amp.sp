@@ -10,6 +10,10 @@ vin in_src 0 pwl(0 0.3 2u 0.3 2.0002u 1.4 4u 1.4 4.0002u 1.2)
 rin in_src hold_main 50
 vref ref_src 0 1.2
 rref ref_src vref 50
+
+* the network and trim loop take VREF through their own branch, as at the top level
+xvref_network vref vref_network 0 rsil w=0.5u l=27.8u b=0 m=1
+xcap_vref vref_network 0 cap_cmim w=40u l=40u m=1
 xfollow hold_main vref main ref pbias vdda 0 follower_pair
 
 * trim code 16 for the first three steps, then 17, 0 and 31
@@ -26,13 +30,13 @@ rt0 t0_src t0 50
 
 * amplifier supply kept apart so its current can be read
 vamp vdda amp_vdda 0
-xamp main ref vref t4 t3 t2 t1 t0 vout nbias amp_vdda 0 output_amp
+xamp main ref vref_network t4 t3 t2 t1 t0 vout nbias amp_vdda 0 output_amp
 cload vout 0 10p
 
 .control
-save v(vout) v(main) v(ref) v(vref) i(vamp) v(nbias) v(xamp.xtrim.sense)
+save v(vout) v(main) v(ref) v(vref) v(vref_network) i(vamp) v(nbias) v(xamp.xtrim.sense)
 tran 5n 12u
-let ideal = v(main) - v(ref) + v(vref)
+let ideal = v(main) - v(ref) + v(vref_network)
 let fail = 0
 foreach step 1 2 3 4 5 6
   let stop = $step*2u
@@ -46,7 +50,7 @@ foreach step 1 2 3 4 5 6
   end
 end
 * a failed operating point can land far off without an error, so check it
-let trim_error = abs(v(xamp.xtrim.sense) - v(vref))
+let trim_error = abs(v(xamp.xtrim.sense) - v(vref_network))
 if minimum(v(nbias)) < 0.5 or maximum(v(nbias)) > 2 or maximum(trim_error) > 0.02
   echo bias or trim loop off
   let fail = 1

@@ -11,6 +11,10 @@ rin in_src hold_main 50
 vref ref_src 0 dc 1.2 ac 0
 rref ref_src vref 50
 
+* the network and trim loop take VREF through their own branch, as at the top level
+xvref_network vref vref_network 0 rsil w=0.5u l=27.8u b=0 m=1
+xcap_vref vref_network 0 cap_cmim w=40u l=40u m=1
+
 * trim code 16
 vt4 t4_src 0 {vdd}
 rt4 t4_src t4 50
@@ -18,7 +22,7 @@ rt0 0 tlow 50
 
 * the assembly as placed at the top level
 xfollow hold_main vref main ref pbias vdda 0 follower_pair
-xamp main ref vref t4 tlow tlow tlow tlow vout nbias vdda 0 output_amp
+xamp main ref vref_network t4 tlow tlow tlow tlow vout nbias vdda 0 output_amp
 cload vout 0 10p
 
 * injection points
@@ -33,7 +37,7 @@ vtrim_probe trim_gate xamp.xtrim.sense dc 0 ac 0
 itrim_probe 0 xamp.xtrim.sense dc 0 ac 0
 
 .control
-save v(vout) v(main) v(ref) v(vref) v(nbias)
+save v(vout) v(main) v(ref) v(vref) v(vref_network) v(nbias)
 save v(xamp.inn) v(amp_gate) i(vamp_probe)
 save v(xamp.xtrim.sense) v(trim_gate) i(vtrim_probe)
 
@@ -98,8 +102,8 @@ foreach level 0.3 1.4
   * a failed operating point can land far off without an error, so check it
   op
   let gate = v(nbias)
-  let trim_error = abs(v(xamp.xtrim.sense) - v(vref))
-  let output_error = abs(v(vout) - (v(main) - v(ref) + v(vref)))
+  let trim_error = abs(v(xamp.xtrim.sense) - v(vref_network))
+  let output_error = abs(v(vout) - (v(main) - v(ref) + v(vref_network)))
   if gate < 0.5 or gate > 2 or trim_error > 0.02 or output_error > 0.05
     echo vin $level: operating point off with nbias at $&gate V
     let fail = 1
