@@ -36,7 +36,7 @@ cload vout 0 10p
 
 * idle state for the operating point: ring stages high, trigger latch clear, no pulse
 .nodeset v(xdut.xring.stage0)={vdd} v(xdut.xring.stage1)={vdd} v(xdut.xring.stage2)={vdd} v(xdut.xring.stage3)={vdd}
-+ v(xdut.xring.stage4)={vdd} v(xdut.xring.stage5)={vdd} v(xdut.xring.stage6)={vdd} v(xdut.ring_out)={vdd}
++ v(xdut.xring.stage4)={vdd} v(xdut.xring.stage5)={vdd} v(xdut.xring.stage6)={vdd} v(xdut.ring_out)=0
 + v(xdut.xprobe.xtrigger.q)=0 v(xdut.xprobe.xtrigger.q_b)={vdd} v(xdut.xprobe.start)=0 v(xdut.xprobe.delayed)=0 v(xdut.xprobe.clear_b)={vdd}
 + v(xdut.xprobe.phi)=0 v(xdut.xprobe.phib)={vdd}
 

@@ -27,7 +27,7 @@ rre ring_en_src ring_en 50
 xring ring_en vanalog vplage ring_out vdda 0 ring_osc
 * stages held high while the ring is off, else the operating point fails
 .nodeset v(xring.stage0)={vdd} v(xring.stage1)={vdd} v(xring.stage2)={vdd} v(xring.stage3)={vdd}
-+ v(xring.stage4)={vdd} v(xring.stage5)={vdd} v(xring.stage6)={vdd} v(ring_out)={vdd}
++ v(xring.stage4)={vdd} v(xring.stage5)={vdd} v(xring.stage6)={vdd} v(ring_out)=0
 xshift ring_out ring_clk vddd 0 level_down
 
 * counter inputs, reset and start change between reference edges

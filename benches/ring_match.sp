@@ -49,7 +49,7 @@ xwire_ref hold_ref 0 cparasitic C=5f
 
 * ring stages fired and trigger latch clear while both are idle
 .nodeset v(xring.stage0)={vdd} v(xring.stage1)={vdd} v(xring.stage2)={vdd} v(xring.stage3)={vdd}
-+ v(xring.stage4)={vdd} v(xring.stage5)={vdd} v(xring.stage6)={vdd} v(ring_out)={vdd}
++ v(xring.stage4)={vdd} v(xring.stage5)={vdd} v(xring.stage6)={vdd} v(ring_out)=0
 + v(xtrigger.q)=0 v(xtrigger.q_b)={vdd} v(start)=0 v(delayed)=0 v(clear_b)={vdd} v(phi)=0 v(phib)={vdd}
 
 .control

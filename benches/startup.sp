@@ -42,7 +42,7 @@ cload vout 0 10p
 * no pulse), scaled away at ramp=1 where every node starts near zero
 .param idle={vdd * (1 - ramp)}
 .nodeset v(xdut.xring.stage0)={idle} v(xdut.xring.stage1)={idle} v(xdut.xring.stage2)={idle} v(xdut.xring.stage3)={idle}
-+ v(xdut.xring.stage4)={idle} v(xdut.xring.stage5)={idle} v(xdut.xring.stage6)={idle} v(xdut.ring_out)={idle}
++ v(xdut.xring.stage4)={idle} v(xdut.xring.stage5)={idle} v(xdut.xring.stage6)={idle} v(xdut.ring_out)=0
 + v(xdut.xprobe.xtrigger.q)=0 v(xdut.xprobe.xtrigger.q_b)={idle} v(xdut.xprobe.start)=0 v(xdut.xprobe.delayed)=0 v(xdut.xprobe.clear_b)={idle}
 + v(xdut.xprobe.phi)=0 v(xdut.xprobe.phib)={idle}
 

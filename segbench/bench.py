@@ -43,7 +43,7 @@ def macro_body(corner, steps, vplage, code=TRIM_MID, vin=VREF, amplitude=0.1, ph
     """The whole macro, or with top="segtrace_sampling" the probe alone, since the ring is off while sampling."""
     bits = trim_bits(code)
     ring_nodesets = "".join(f" v(xdut.xring.stage{stage})={corner.vdd}" for stage in range(RING_STAGES + 1))
-    ring_nodesets = f".nodeset{ring_nodesets} v(xdut.ring_out)={corner.vdd}\n" if top == "segtrace" else ""
+    ring_nodesets = f".nodeset{ring_nodesets} v(xdut.ring_out)=0\n" if top == "segtrace" else ""
     trim_sources = "\n".join(
         f"vtrim{4 - index} trim_src{4 - index} 0 dc {bit * corner.vdd}\n"
         f"rtrim{4 - index} trim_src{4 - index} trim{4 - index} 1k" for index, bit in enumerate(bits))

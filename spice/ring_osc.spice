@@ -17,7 +17,7 @@ xwire4 stage4 vssa cparasitic C=8f
 xwire5 stage5 vssa cparasitic C=8f
 xwire6 stage6 vssa cparasitic C=3f
 
-* output buffer, a delay cell at its shortest delay, so that the tap loads the
-* last stage with the input inverter that sample_pulse puts on the path's cell
-xbuffer stage6 out vssa vdda vdda vssa delay_cell
+* output tap, a nand like the enable, so that it loads the last stage about as sample_pulse's
+* input inverter loads the path's cell; ring_out idles low
+xtap stage6 vdda out vdda vssa ring_enable
 .ends
