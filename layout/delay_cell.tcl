@@ -101,124 +101,172 @@ proc track {y x1 x2} {
     rect metal3 [expr {$x1 - 0.15}] [expr {$y - 0.15}] [expr {$x2 + 0.15}] [expr {$y + 0.15}]
 }
 
-# rows: pmos guard rings share the vdda rail at the top, nmos rings the vssa rail at the bottom
-set ptop 12.95
+
+# rows: pmos guard rings share the vdda rail at the top, nmos rings the vssa rail at the bottom,
+# and one metal3 track a net runs between them
 set nbottom 0.8
-set width 19.1
-set height 13.75
-set ya 5.9
-set yb 6.45
-set yc 7.0
+set ptop 27.8
+set height 28.6
 
-foreach {name x w l nf source} {
-    mp1 1.72 2 0.5 1 0
-    mp2 4.32 4 0.5 1 0
-    mpt 6.92 1 0.5 1 0
-    mpa 9.52 4 0.5 1 100
-    mpr 13.44 5 0.5 4 100
-    mp3 17.36 2 0.5 1 0
-} {
-    mos $name sg13_hv_pmos $x [expr {$ptop - $w / 2.0 - 0.59}] $w $l $nf $source
+set track_y [dict create]
+set y 10.6
+foreach net {out steer ramp tail sense sense_b sink in in_b in_buf} {
+    dict set track_y $net $y
+    set y [expr {$y + 0.6}]
+}
+set taps [dict create]
+proc tap {net x} {
+    global taps
+    via via2 $x [ty $net]
+    dict lappend taps $net $x
 }
 
-# mnp is off the mp3 column: its ring must sit within 0.54 um or beyond 1.4 um of its
-# neighbours, else the merged thick-oxide layers break the 0.86 um spacing rule
-foreach {name x w l source} {
-    mn1 1.72 1 0.6 0
-    mn2 4.32 4 0.6 0
-    mns 6.92 4 0.6 0
-    mnp 12.96 1 4.0 100
-    mn3 17.36 1 0.6 0
-} {
-    mos $name sg13_hv_nmos $x [expr {$nbottom + $w / 2.0 + 0.59}] $w $l 1 $source
+proc ty {net} {
+    global track_y
+    return [dict get $track_y $net]
 }
+
+# columns: the inverters and the steering switches stacked, then the pmos-only and
+# nmos-only devices side by side; mpa and its dummy are neighbours
+set x 1.7
+foreach {p wp lp nfp n wn ln} {
+    mp1 2 0.5 1 mn1 1 0.6
+    mp2 6 0.5 1 mn2 8 0.6
+    mpt 1 0.5 1 mns 8 0.6
+    mp3 2 0.5 1 mn3 1 0.6
+    mp4 2 0.5 1 mn4 1 0.6
+    mpv2 1 0.5 1 mnk2 2 0.6
+    mpv1 1 0.5 1 mnk1 2 0.6
+} {
+    mos $p sg13_hv_pmos $x [expr {$ptop - $wp / 2.0 - 0.59}] $wp $lp $nfp 0
+    mos $n sg13_hv_nmos $x [expr {$nbottom + $wn / 2.0 + 0.59}] $wn $ln 1 [expr {[string match mnk* $n] ? 100 : 0}]
+    set x [expr {$x + 2.6}]
+}
+foreach {p w l nf} {
+    mps 4 1 1
+    mpa 8 0.5 1
+    mpd 8 0.5 1
+    mpr 10 0.5 4
+} {
+    set half [expr {$nf * ($l + 0.38) / 2.0 + 0.51}]
+    set x [expr {$x - 1.0 + $half}]
+    mos $p sg13_hv_pmos $x [expr {$ptop - $w / 2.0 - 0.59}] $w $l $nf 100
+    set x [expr {$x + $half + 1.6}]
+}
+set pright [expr {$x - 1.0}]
+foreach {n w l} {
+    mnr 2 0.6
+    mnd 2 0.6
+    mnb 0.7 12
+    mnp 16 26
+} {
+    set half [expr {($l + 0.38) / 2.0 + 0.51}]
+    set x [expr {$x - 1.0 + $half}]
+    mos $n sg13_hv_nmos $x [expr {$nbottom + $w / 2.0 + 0.59}] $w $l 1 [expr {$n in {mnd mnp} ? 100 : 0}]
+    set x [expr {$x + $half + 1.6}]
+}
+set width [expr {$x - 0.6}]
 
 # rails
-rect metal1 0 [expr {$ptop + 0.33}] $width $height
+rect metal1 0 [expr {$ptop + 0.33}] $pright $height
 rect metal1 0 0 $width [expr {$nbottom - 0.33}]
-foreach name {mp1 mp2 mpt mpa mpr mp3} {
+foreach name {mp1 mp2 mpt mp3 mp4 mpv2 mpv1 mps mpa mpd mpr} {
     bridge $name $ptop [expr {$ptop + 0.4}]
 }
-foreach name {mn1 mn2 mns mnp mn3} {
+foreach name {mn1 mn2 mns mn3 mn4 mnk2 mnk1 mnr mnd mnb mnp} {
     bridge $name [expr {$nbottom - 0.4}] $nbottom
 }
-foreach name {mp1 mp2 mpt mp3 mn1 mn2 mns mn3} {
+foreach name {mp1 mp2 mpt mp3 mp4 mpv2 mpv1 mps mn1 mn2 mns mn3 mn4 mnr mnb mnp} {
     tie $name
 }
-# mpr keeps ramp on its two inner columns, which have the least junction area
 foreach k {0 2 4} {
     lane mpr $k [expr {$ptop + 0.7}]
     via via1 [contact_x mpr $k] [expr {$ptop + 0.55}]
 }
 
-# inverter columns: gates and drains straight across the channel
-foreach {p n} {mp1 mn1 mp2 mn2 mpt mns mp3 mn3} {
+# stacked columns: gate and left strip straight across the channel
+foreach {p n gnet dnet} {
+    mp1 mn1 in in_b
+    mp2 mn2 in_b in_buf
+    mpt mns in_buf tail
+    mp3 mn3 sense sense_b
+    mp4 mn4 sense_b out
+    mpv2 mnk2 sense_b sink
+    mpv1 mnk1 in_buf {}
+} {
     set gx [gate_x $p 0]
     gate_via $gx [pad_y $p -1]
     gate_via $gx [pad_y $n 1]
     rect metal2 [expr {$gx - 0.1}] [expr {[pad_y $n 1] - 0.15}] [expr {$gx + 0.1}] [expr {[pad_y $p -1] + 0.15}]
-    rect metal2 [expr {[contact_x $n 0] - 0.1}] [lindex $dev($n) 1] [expr {[contact_x $p 0] + 0.1}] [lindex $dev($p) 1]
+    tap $gnet $gx
+    if {$dnet ne ""} {
+        rect metal2 [expr {[contact_x $n 0] - 0.1}] [lindex $dev($n) 1] [expr {[contact_x $p 0] + 0.1}] [lindex $dev($p) 1]
+        tap $dnet [expr {[contact_x $n 0] + 0.025}]
+    }
 }
 
-# in
-track $yb 0.15 [gate_x mp1 0]
-via via2 [gate_x mp1 0] $yb
+# lanes of single strips to their tracks
+proc to_track {name k net} {
+    lane $name $k [expr {[ty $net] + ([lindex $::dev($name) 1] > [ty $net] ? -0.15 : 0.15)}]
+    tap $net [contact_x $name $k]
+}
+proc gate_to_track {name side net} {
+    gate $name 0 $side [expr {[ty $net] + 0.15 * $side}]
+    tap $net [gate_x $name 0]
+}
+to_track mpv1 0 sink
+to_track mnk1 0 ramp
+to_track mnk1 1 steer
+to_track mnk2 1 steer
+to_track mps 0 sense
+gate_to_track mps -1 ramp
+to_track mpa 0 tail
+to_track mpa 1 ramp
+to_track mpd 0 in_buf
+to_track mpd 1 in_buf
+gate_to_track mpr -1 in_buf
+to_track mpr 1 ramp
+to_track mpr 3 ramp
+to_track mnr 0 sense
+gate_to_track mnr 1 in_b
+to_track mnd 0 ramp
+to_track mnd 1 tail
+gate_to_track mnd 1 out
+to_track mnb 0 sense
+gate_to_track mnb 1 in_buf
+to_track mnp 0 sink
 
-# in_b
-track $ya [contact_x mn1 0] [gate_x mp2 0]
-via via2 [expr {[contact_x mn1 0] + 0.025}] $ya
-via via2 [gate_x mp2 0] $ya
+# ramp capacitor over mnp, bottom plate on metal5 to vssa
+set cap_x [expr {$width - 10.0}]
+set cap_y 14.3
+set stack_x [expr {$cap_x - 12.0}]
+dict lappend taps ramp $stack_x
+dict lappend taps in 0.15
+dict lappend taps out [expr {$width - 0.15}]
 
-# in_buf
-gate mpr 0 -1 [expr {$yb - 0.15}]
-track $yb [contact_x mn2 0] [gate_x mpr 0]
-foreach x [list [expr {[contact_x mn2 0] + 0.025}] [gate_x mpt 0] [gate_x mpr 0]] {
-    via via2 $x $yb
+foreach net [dict keys $taps] {
+    set xs [lsort -real [dict get $taps $net]]
+    track [ty $net] [lindex $xs 0] [lindex $xs end]
 }
 
-# tail
-lane mpa 0 [expr {$ya - 0.15}]
-lane mnp 0 [expr {$ya + 0.15}]
-track $ya [contact_x mns 0] [contact_x mnp 0]
-foreach x [list [expr {[contact_x mns 0] + 0.025}] [contact_x mpa 0] [contact_x mnp 0]] {
-    via via2 $x $ya
-}
-
-# ramp, kept to one metal3 track from the switches to the capacitor's top plate
-lane mpa 1 [expr {$yc - 0.15}]
-lane mpr 1 [expr {$yc - 0.15}]
-lane mpr 3 [expr {$yc - 0.15}]
-lane mnp 1 [expr {$yc + 0.15}]
-set cap_x 13.5
-set cap_y 7.2
-set stack_x 7.36
-track $yc $stack_x [gate_x mp3 0]
-foreach x [list [contact_x mpa 1] [contact_x mpr 1] [contact_x mpr 3] [contact_x mnp 1] [gate_x mp3 0]] {
-    via via2 $x $yc
-}
-
-# out
-track $ya [contact_x mn3 0] [expr {$width - 0.15}]
-via via2 [expr {[contact_x mn3 0] + 0.025}] $ya
-
-# ramp capacitor over the devices, bottom plate on metal5 to vssa
 box ${cap_x}um ${cap_y}um ${cap_x}um ${cap_y}um
-magic::gencell sg13g2::cap_cmim cr w 10.0 l 10.0
+magic::gencell sg13g2::cap_cmim cr w 18.0 l 18.0
 select cell cr
 lassign [box values] x1 y1 x2 y2
 move to [expr {$cap_x - ($x2 - $x1) / 2.0}]um [expr {$cap_y - ($y2 - $y1) / 2.0}]um
 select clear
 
 # the top plate leaves on TopMetal1 for a via stack clear of the bottom plate
+set yc [ty ramp]
 rect metal4 [expr {$stack_x - 0.2}] [expr {$yc - 0.2}] [expr {$stack_x + 0.2}] [expr {$yc + 0.2}]
 via {via3 via4} $stack_x $yc 0.15
 rect metal5 [expr {$stack_x - 0.5}] [expr {$yc - 0.4}] [expr {$stack_x + 0.31}] [expr {$yc + 0.4}]
 via via5 $stack_x $yc 0.31
-rect metal6 [expr {$stack_x - 0.86}] [expr {$yc - 0.82}] [expr {$cap_x - 3.8}] [expr {$yc + 0.82}]
+rect metal6 [expr {$stack_x - 0.86}] [expr {$yc - 0.82}] [expr {$cap_x - 7.8}] [expr {$yc + 0.82}]
 
-set ground_x 18.7
+set ground_x [expr {$width - 0.4}]
 set ground_y 0.24
-rect metal5 [expr {$ground_x - 0.3}] 0.05 [expr {$ground_x + 0.3}] [expr {$cap_y - 5.5}]
+rect metal5 [expr {$ground_x - 0.3}] 0.05 [expr {$ground_x + 0.3}] [expr {$cap_y - 9.5}]
 foreach layer {metal2 metal3 metal4} {
     rect $layer [expr {$ground_x - 0.2}] [expr {$ground_y - 0.2}] [expr {$ground_x + 0.2}] [expr {$ground_y + 0.2}]
 }
@@ -226,11 +274,13 @@ via {via1 via2 via3 via4} $ground_x $ground_y 0.15
 
 # control gates leave at the top and bottom edges
 gate mpa 0 1 $height
+gate mpd 0 1 $height
+rect metal2 [expr {[gate_x mpa 0] - 0.1}] [expr {$height - 0.4}] [expr {[gate_x mpd 0] + 0.1}] $height
 gate mnp 0 -1 0
 
 # ports, in the subcircuit's order
-pin in metal3 0 [expr {$yb - 0.15}] 0.4 [expr {$yb + 0.15}]
-pin out metal3 [expr {$width - 0.4}] [expr {$ya - 0.15}] $width [expr {$ya + 0.15}]
+pin in metal3 0 [expr {[ty in] - 0.15}] 0.4 [expr {[ty in] + 0.15}]
+pin out metal3 [expr {$width - 0.4}] [expr {[ty out] - 0.15}] $width [expr {[ty out] + 0.15}]
 pin vanalog metal2 [expr {[gate_x mpa 0] - 0.1}] [expr {$height - 0.3}] [expr {[gate_x mpa 0] + 0.1}] $height
 pin vplage metal2 [expr {[gate_x mnp 0] - 0.1}] 0 [expr {[gate_x mnp 0] + 0.1}] 0.3
 pin vdda metal1 0.1 [expr {$ptop + 0.4}] 0.5 [expr {$ptop + 0.75}]

@@ -52,16 +52,16 @@ C {sg13g2_pr/cap_cmim.sym} 400 100 0 0 {name=CR model=cap_cmim w=18u l=18u m=1 s
 C {devices/lab_pin.sym} 400 70 0 0 {name=l21 lab=ramp}
 C {devices/lab_pin.sym} 400 130 0 0 {name=l22 lab=vssa}
 T {series pmos and its dummy, whose channel forms as the series channel goes} 600 -300 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 -200 0 0 {name=MPA l=0.5u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -200 0 0 {name=MPA l=0.5u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=8.16p ad=8.16p ps=48.68u pd=48.68u}
+as=2.72p ad=2.72p ps=16.68u pd=16.68u}
 C {devices/lab_pin.sym} 580 -200 0 0 {name=l23 lab=vanalog}
 C {devices/lab_pin.sym} 620 -230 0 0 {name=l24 lab=ramp}
 C {devices/lab_pin.sym} 620 -200 0 0 {name=l25 lab=vdda}
 C {devices/lab_pin.sym} 620 -170 0 0 {name=l26 lab=tail}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 -50 0 0 {name=MPD l=0.5u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -50 0 0 {name=MPD l=0.5u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=8.16p ad=8.16p ps=48.68u pd=48.68u}
+as=2.72p ad=2.72p ps=16.68u pd=16.68u}
 C {devices/lab_pin.sym} 580 -50 0 0 {name=l27 lab=vanalog}
 C {devices/lab_pin.sym} 620 -80 0 0 {name=l28 lab=in_buf}
 C {devices/lab_pin.sym} 620 -50 0 0 {name=l29 lab=vdda}
