@@ -130,3 +130,7 @@ Raising the ring deck's step ceiling from 60 to 150 ps shortened every ring peri
 Delay cell sized for matching
 -----------------------------
 The landed delay cell held the path to the ring within 9 to 122 ps over 10 mismatch samples at tt, 5 of them outside 40 ps, and its control nodes sat 3.4 mV apart between the ring and the path (ring_match deck, run rm), because its parallel NMOS is 1 by 4 um and its source swings with every edge. Resized schematics with the parallel NMOS at 8 by 19 um and larger, its source on VSSA and kept in saturation, and a dummy copy of the series PMOS held the error within 17 ps in 10 samples in one sizing. That cell has twice the devices, and its ring took about 1.9 times the CPU a period (ring bench at VANALOG 0.3 V, schematic), which would put the capture's table far over the CI budget, so it has not replaced the landed cell and is not drawn.
+
+Series PMOS kick on VANALOG
+---------------------------
+The first cut of the resized cell, with a 24 by 0.5 um series PMOS and a dummy of the same size, held the path to the ring within 12.4 to 39.1 ps over 10 samples at tt, but VANALOG sat 11.0 to 11.6 mV apart between the ring's slow edges and the path's at VANALOG 0.6 V (ring_match deck, run rm_s1, schematic). Each stage's trip dumps what is left of the series channel while the next stage starts its slow edge, which the path never sees, and the dummy on the buffered input cannot cancel it in time. The series PMOS and its dummy are now 8 by 0.5 um, which brings the difference to 2.8 to 2.9 mV at 0.6 V and 0.55 mV at 1.76 V (run rm_s2a, two samples, schematic) and moves the capture's span to 0.6 to 1.76 V.
