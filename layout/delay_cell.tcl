@@ -110,7 +110,7 @@ set height 28.6
 
 set track_y [dict create]
 set y 10.6
-foreach net {out steer ramp tail sense sense_b sink in in_b in_buf} {
+foreach net {out ramp steer tail sense sense_b sink in in_b in_buf} {
     dict set track_y $net $y
     set y [expr {$y + 0.6}]
 }
@@ -214,7 +214,7 @@ proc gate_to_track {name side net} {
     gate $name 0 $side [expr {[ty $net] + 0.15 * $side}]
     tap $net [gate_x $name 0]
 }
-to_track mpv1 0 sink
+to_track mpv1 0 steer
 to_track mnk1 0 ramp
 to_track mnk1 1 steer
 to_track mnk2 1 steer
@@ -237,7 +237,7 @@ gate_to_track mnb 1 in_buf
 to_track mnp 0 sink
 
 # ramp capacitor over mnp, bottom plate on metal5 to vssa
-set cap_x [expr {$width - 10.0}]
+set cap_x [expr {$width - 9.0}]
 set cap_y 14.3
 set stack_x [expr {$cap_x - 12.0}]
 dict lappend taps ramp $stack_x
@@ -250,7 +250,7 @@ foreach net [dict keys $taps] {
 }
 
 box ${cap_x}um ${cap_y}um ${cap_x}um ${cap_y}um
-magic::gencell sg13g2::cap_cmim cr w 18.0 l 18.0
+magic::gencell sg13g2::cap_cmim cr w 16.0 l 16.0
 select cell cr
 lassign [box values] x1 y1 x2 y2
 move to [expr {$cap_x - ($x2 - $x1) / 2.0}]um [expr {$cap_y - ($y2 - $y1) / 2.0}]um
@@ -262,11 +262,11 @@ rect metal4 [expr {$stack_x - 0.2}] [expr {$yc - 0.2}] [expr {$stack_x + 0.2}] [
 via {via3 via4} $stack_x $yc 0.15
 rect metal5 [expr {$stack_x - 0.5}] [expr {$yc - 0.4}] [expr {$stack_x + 0.31}] [expr {$yc + 0.4}]
 via via5 $stack_x $yc 0.31
-rect metal6 [expr {$stack_x - 0.86}] [expr {$yc - 0.82}] [expr {$cap_x - 7.8}] [expr {$yc + 0.82}]
+rect metal6 [expr {$stack_x - 0.86}] [expr {$yc - 0.82}] [expr {$cap_x - 6.8}] [expr {$yc + 0.82}]
 
 set ground_x [expr {$width - 0.4}]
 set ground_y 0.24
-rect metal5 [expr {$ground_x - 0.3}] 0.05 [expr {$ground_x + 0.3}] [expr {$cap_y - 9.5}]
+rect metal5 [expr {$ground_x - 0.3}] 0.05 [expr {$ground_x + 0.3}] [expr {$cap_y - 8.5}]
 foreach layer {metal2 metal3 metal4} {
     rect $layer [expr {$ground_x - 0.2}] [expr {$ground_y - 0.2}] [expr {$ground_x + 0.2}] [expr {$ground_y + 0.2}]
 }

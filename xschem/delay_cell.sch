@@ -48,7 +48,7 @@ C {devices/lab_pin.sym} 380 -200 0 0 {name=l17 lab=in_buf}
 C {devices/lab_pin.sym} 420 -230 0 0 {name=l18 lab=vdda}
 C {devices/lab_pin.sym} 420 -200 0 0 {name=l19 lab=vdda}
 C {devices/lab_pin.sym} 420 -170 0 0 {name=l20 lab=ramp}
-C {sg13g2_pr/cap_cmim.sym} 400 100 0 0 {name=CR model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 100 0 0 {name=CR model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 70 0 0 {name=l21 lab=ramp}
 C {devices/lab_pin.sym} 400 130 0 0 {name=l22 lab=vssa}
 T {series pmos and its dummy, whose channel forms as the series channel goes} 600 -300 0 0 0 0.2 0.2 {}
@@ -116,7 +116,7 @@ as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {devices/lab_pin.sym} 1180 -200 0 0 {name=l55 lab=in_buf}
 C {devices/lab_pin.sym} 1220 -230 0 0 {name=l56 lab=vdda}
 C {devices/lab_pin.sym} 1220 -200 0 0 {name=l57 lab=vdda}
-C {devices/lab_pin.sym} 1220 -170 0 0 {name=l58 lab=sink}
+C {devices/lab_pin.sym} 1220 -170 0 0 {name=l58 lab=steer}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -200 0 0 {name=MPV2 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
