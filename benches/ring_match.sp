@@ -1,6 +1,6 @@
 ring against path, one mismatch sample at three capture delays
 * capture's first, middle and last vanalog: path delay of start, start + 6 and start + 12 ns at tt
-.param vanalog_first=0.6 vanalog_middle=1.29 vanalog_last=1.93
+.param vanalog_first=0.6 vanalog_middle=1.29 vanalog_last=1.96
 .param vanalog_set=0.6 ring_on=1 trig_on=0
 .csparam vanalog_first={vanalog_first}
 .csparam vanalog_middle={vanalog_middle}
