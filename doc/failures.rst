@@ -134,3 +134,15 @@ The landed delay cell held the path to the ring within 9 to 122 ps over 10 misma
 Series PMOS kick on VANALOG
 ---------------------------
 The first cut of the resized cell, with a 24 by 0.5 um series PMOS and a dummy of the same size, held the path to the ring within 12.4 to 39.1 ps over 10 samples at tt, but VANALOG sat 11.0 to 11.6 mV apart between the ring's slow edges and the path's at VANALOG 0.6 V (ring_match deck, run rm_s1, schematic). Each stage's trip dumps what is left of the series channel while the next stage starts its slow edge, which the path never sees, and the dummy on the buffered input cannot cancel it in time. The series PMOS and its dummy are now 8 by 0.5 um, which brings the difference to 2.8 to 2.9 mV at 0.6 V and 0.55 mV at 1.76 V (run rm_s2a, two samples, schematic) and moves the capture's span to 0.6 to 1.76 V.
+
+First trigger after idle
+------------------------
+The drawn cell's second trigger at the last coarse point fired 35, 31 and 45 ps earlier than the first at tt, ss_cold and ff_hot (delay bench, runs dl_tt, dl_ss and dl_ff, extracted), against 40 ps. The node between the two steering switches floated between firings and crept by subthreshold current, so its level at the first trigger from idle differed from its level after a firing by about 330 mV (ff_hot, schematic), and the ramp shared a different charge with it. The node is now held at VDDA between firings by the PMOS that fed the parallel NMOS's drain, which leaves that drain at a level set by its own current. The repeat is 6.0, 12.5 and 4.9 ps (runs dl3_tt, dl3_ss and dl3_ff, extracted).
+
+Coarse span at ss_cold
+----------------------
+With an 18 um ramp capacitor the drawn cell gave a coarse span of 24.85 ns at ss_cold against 25 ns (delay bench, run dl_ss, extracted), because the delay at VANALOG 0 was 12.0 ns and the last point under 40 ns came at 36.8 ns with 4.7 ns steps. A 16 um capacitor gives 29.4, 28.0 and 30.3 ns at tt, ss_cold and ff_hot (runs dl3_*, extracted), and moves the capture's span to VANALOG 0.6 to 1.96 V.
+
+Fast edge of the drawn cell
+---------------------------
+The first drawn cells gave a fast edge of 1.09 to 1.18 ns (delay_cell configuration, extracted) against under 1 ns, where the schematic gave 0.57 ns. At the fast edge the ramp still sits at VSSA, so the trip sense PMOS is fully on and the 2 um sense reset could only pull the sense node to a ratioed level until the ramp was back, and the ramp waits for the heavily loaded buffered input. The sense reset is now 6 um wide, so the sense node falls without waiting for the ramp.

@@ -143,6 +143,7 @@ foreach {p wp lp nfp n wn ln} {
     set x [expr {$x + 2.6}]
 }
 foreach {p w l nf} {
+    mpst 1 0.5 1
     mps 4 1 1
     mpa 8 0.5 1
     mpd 8 0.5 1
@@ -155,7 +156,7 @@ foreach {p w l nf} {
 }
 set pright [expr {$x - 1.0}]
 foreach {n w l} {
-    mnr 2 0.6
+    mnr 6 0.6
     mnd 2 0.6
     mnb 0.7 12
     mnp 16 26
@@ -170,13 +171,13 @@ set width [expr {$x - 0.6}]
 # rails
 rect metal1 0 [expr {$ptop + 0.33}] $pright $height
 rect metal1 0 0 $width [expr {$nbottom - 0.33}]
-foreach name {mp1 mp2 mpt mp3 mp4 mpv2 mpv1 mps mpa mpd mpr} {
+foreach name {mp1 mp2 mpt mp3 mp4 mpv2 mpv1 mpst mps mpa mpd mpr} {
     bridge $name $ptop [expr {$ptop + 0.4}]
 }
 foreach name {mn1 mn2 mns mn3 mn4 mnk2 mnk1 mnr mnd mnb mnp} {
     bridge $name [expr {$nbottom - 0.4}] $nbottom
 }
-foreach name {mp1 mp2 mpt mp3 mp4 mpv2 mpv1 mps mn1 mn2 mns mn3 mn4 mnr mnb mnp} {
+foreach name {mp1 mp2 mpt mp3 mp4 mpv2 mpv1 mpst mps mn1 mn2 mns mn3 mn4 mnr mnb mnp} {
     tie $name
 }
 foreach k {0 2 4} {
@@ -214,7 +215,9 @@ proc gate_to_track {name side net} {
     gate $name 0 $side [expr {[ty $net] + 0.15 * $side}]
     tap $net [gate_x $name 0]
 }
-to_track mpv1 0 steer
+to_track mpv1 0 sink
+to_track mpst 0 steer
+gate_to_track mpst -1 in_buf
 to_track mnk1 0 ramp
 to_track mnk1 1 steer
 to_track mnk2 1 steer

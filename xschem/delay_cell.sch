@@ -116,7 +116,7 @@ as=0.34p ad=0.34p ps=2.68u pd=2.68u}
 C {devices/lab_pin.sym} 1180 -200 0 0 {name=l55 lab=in_buf}
 C {devices/lab_pin.sym} 1220 -230 0 0 {name=l56 lab=vdda}
 C {devices/lab_pin.sym} 1220 -200 0 0 {name=l57 lab=vdda}
-C {devices/lab_pin.sym} 1220 -170 0 0 {name=l58 lab=steer}
+C {devices/lab_pin.sym} 1220 -170 0 0 {name=l58 lab=sink}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -200 0 0 {name=MPV2 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}
@@ -124,6 +124,13 @@ C {devices/lab_pin.sym} 1380 -200 0 0 {name=l59 lab=sense_b}
 C {devices/lab_pin.sym} 1420 -230 0 0 {name=l60 lab=vdda}
 C {devices/lab_pin.sym} 1420 -200 0 0 {name=l61 lab=vdda}
 C {devices/lab_pin.sym} 1420 -170 0 0 {name=l62 lab=sink}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -50 0 0 {name=MPST l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {devices/lab_pin.sym} 1380 -50 0 0 {name=l200 lab=in_buf}
+C {devices/lab_pin.sym} 1420 -80 0 0 {name=l201 lab=vdda}
+C {devices/lab_pin.sym} 1420 -50 0 0 {name=l202 lab=vdda}
+C {devices/lab_pin.sym} 1420 -20 0 0 {name=l203 lab=steer}
 T {trip sense, a long bleed against a pmos on the ramp} 1600 -300 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 -200 0 0 {name=MPS l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -139,9 +146,9 @@ C {devices/lab_pin.sym} 1580 -50 0 0 {name=l67 lab=in_buf}
 C {devices/lab_pin.sym} 1620 -80 0 0 {name=l68 lab=sense}
 C {devices/lab_pin.sym} 1620 -50 0 0 {name=l69 lab=vssa}
 C {devices/lab_pin.sym} 1620 -20 0 0 {name=l70 lab=vssa}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 100 0 0 {name=MNR l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_nmos.sym} 1600 100 0 0 {name=MNR l=0.6u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=2.04p ad=2.04p ps=12.68u pd=12.68u}
 C {devices/lab_pin.sym} 1580 100 0 0 {name=l71 lab=in_b}
 C {devices/lab_pin.sym} 1620 70 0 0 {name=l72 lab=sense}
 C {devices/lab_pin.sym} 1620 100 0 0 {name=l73 lab=vssa}
