@@ -137,7 +137,7 @@ The first cut of the resized cell, with a 24 by 0.5 um series PMOS and a dummy o
 
 First trigger after idle
 ------------------------
-The drawn cell's second trigger at the last coarse point fired 35, 31 and 45 ps earlier than the first at tt, ss_cold and ff_hot (delay bench, runs dl_tt, dl_ss and dl_ff, extracted), against 40 ps. The node between the two steering switches floated between firings and crept by subthreshold current, so its level at the first trigger from idle differed from its level after a firing by about 330 mV (ff_hot, schematic), and the ramp shared a different charge with it. The node is now held at VDDA between firings by the PMOS that fed the parallel NMOS's drain, which leaves that drain at a level set by its own current. The repeat is 6.0, 12.5 and 4.9 ps (runs dl3_tt, dl3_ss and dl3_ff, extracted).
+The drawn cell's second trigger at the last coarse point fired 35, 31 and 45 ps earlier than the first at tt, ss_cold and ff_hot (delay bench, runs dl_tt, dl_ss and dl_ff, extracted), against 40 ps. The node between the two steering switches floated between firings and crept by subthreshold current, so its level at the first trigger from idle differed from its level after a firing by about 330 mV (ff_hot, schematic), and the ramp shared a different charge with it. Holding the node at VDDA through the PMOS that fed the parallel NMOS's drain gave 6.0, 12.5 and 4.9 ps (runs dl3_*, extracted), but left that drain 1 V lower between firings, and VPLAGE then sat 1.5 mV apart between the ring and the path (ring_match, run rm_x3, extracted). The node now has its own 1 um reset PMOS, which gives -0.75 ps at tt (run dl4_tt) and 0.56 mV on VPLAGE (run rm_x4).
 
 Coarse span at ss_cold
 ----------------------
@@ -145,4 +145,4 @@ With an 18 um ramp capacitor the drawn cell gave a coarse span of 24.85 ns at ss
 
 Fast edge of the drawn cell
 ---------------------------
-The first drawn cells gave a fast edge of 1.09 to 1.18 ns (delay_cell configuration, extracted) against under 1 ns, where the schematic gave 0.57 ns. At the fast edge the ramp still sits at VSSA, so the trip sense PMOS is fully on and the 2 um sense reset could only pull the sense node to a ratioed level until the ramp was back, and the ramp waits for the heavily loaded buffered input. The sense reset is now 6 um wide, so the sense node falls without waiting for the ramp.
+The first drawn cells gave a fast edge of 1.09 to 1.18 ns (delay_cell configuration, extracted) against under 1 ns, where the schematic gave 0.57 ns. At the fast edge the ramp still sits at VSSA, so the trip sense PMOS is fully on and the 2 um sense reset could only pull the sense node to a ratioed level until the ramp was back, and the ramp waits for the heavily loaded buffered input. A 6 um sense reset, which pulls the sense node down without waiting for the ramp, gives 1.00, 1.09 and 1.01 ns at tt, ss_cold and ff_hot, still over 1 ns. The remaining delay is not yet located; the long gate and drain columns of the stacked inverters couple their input and output by about 5 fF each in the extraction, and the input inverter, which must stay the size of the next stage's, drives the buffered input's 14 um of gate.
