@@ -1,6 +1,6 @@
 ring against path, one mismatch sample at three capture delays
 * capture's first, middle and last vanalog: path delay of start, start + 6 and start + 12 ns at tt
-.param vanalog_first=0.6 vanalog_middle=1.16 vanalog_last=1.75
+.param vanalog_first=0.6 vanalog_middle=1.29 vanalog_last=1.96
 .param vanalog_set=0.6 ring_on=1 trig_on=0
 .csparam vanalog_first={vanalog_first}
 .csparam vanalog_middle={vanalog_middle}
@@ -49,7 +49,7 @@ xwire_ref hold_ref 0 cparasitic C=5f
 
 * ring stages fired and trigger latch clear while both are idle
 .nodeset v(xring.stage0)={vdd} v(xring.stage1)={vdd} v(xring.stage2)={vdd} v(xring.stage3)={vdd}
-+ v(xring.stage4)={vdd} v(xring.stage5)={vdd} v(xring.stage6)={vdd} v(ring_out)={vdd}
++ v(xring.stage4)={vdd} v(xring.stage5)={vdd} v(xring.stage6)={vdd} v(ring_out)=0
 + v(xtrigger.q)=0 v(xtrigger.q_b)={vdd} v(start)=0 v(delayed)=0 v(clear_b)={vdd} v(phi)=0 v(phib)={vdd}
 
 .control
