@@ -198,15 +198,15 @@ The landed design was read as netlists, benches and code, and run at every corne
      - CI is timed with nothing else running, against 180 CPU-minutes.
      - .ci/run time in the README
    * - 36, 37
-     - The ring averages six cells and cannot see the path cell's own mismatch, and the parallel NMOS that sets the slope is 1 by 4 um.
+     - The ring averages six cells and cannot see the path cell's own mismatch, and the parallel NMOS that sets the slope was 1 by 4 um.
      - serious
-     - The ring_match deck holds the path's delay against the ring period over six at the capture's first, middle and last VANALOG, with the 1 kohm sources and the on-chip filters, in 10 fixed-seed samples (project row ring_path_error_ps, 40 ps). The landed cell fails it. A resized cell met it on its schematic but is not landed, because of its simulation cost in the ring.
-     - ring_match bench (9 to 122 ps, 5 of 10 samples outside 40 ps, run rm, drawn delay cell extracted); open in signoff/pending
+     - The parallel NMOS is 16 by 26 um with its source on VSSA, steered onto the ramp from firing to trip and held saturated in between, the series PMOS is 8 by 0.5 um with a dummy, and the ramp capacitor is 16 um square, in the path cell and the ring cells alike. The ring_match deck holds the path's delay against the ring period over six at the capture's first, middle and last VANALOG, with the 1 kohm sources and the on-chip filters, in 10 fixed-seed samples (project row ring_path_error_ps, 40 ps).
+     - ring_match bench (3.3 to 17.3 ps in 10 samples at tt, run rm_x4, delay cell extracted)
    * - 38
      - Larger devices drag more channel charge through VANALOG and VPLAGE, and the ring's resets land together while the path fires alone.
      - serious
-     - The ring_match deck prints the largest difference of VANALOG and VPLAGE between the ring's slow edges and the path's. The resized cell keeps the parallel NMOS saturated with its source on VSSA and adds a dummy copy of the series PMOS, so that neither channel charge swings.
-     - ring_match bench (3.4 and 3.3 mV with the landed cell against the 1 mV budget, run rm); open in signoff/pending
+     - The parallel NMOS's gate charge no longer swings with each edge, and the series PMOS's dummy returns the charge that VANALOG gives at the other edge. The ring_match deck prints the largest difference of VANALOG and VPLAGE between the ring's slow edges and the path's.
+     - ring_match bench (VANALOG 1.01 to 1.16 mV and VPLAGE 0.56 mV apart, run rm_x4, against the 1 mV budget, which VANALOG misses); open in signoff/pending
    * - 39
      - The table terms were said to add to the 50 ps row, which they already exceeded.
      - moderate
