@@ -22,10 +22,14 @@ STEPS = 32
 LEAD_INS = 1
 
 # the span starts above the knee of the delay curve, which lies below 0.6 V at every corner,
-# and a survey of eight ring periods an entry spreads the table's entries over it
-SURVEY_VANALOG = np.linspace(0.6, 2.0, 3)
+# and a survey of eight ring periods an entry spreads the table's entries over it; the survey
+# ends at 2.1 V, the top of VANALOG at a 3.0 V supply
+SURVEY_VANALOG = np.linspace(0.6, 2.1, 3)
 SURVEY_PERIODS = 0
-TABLE_ENTRIES = 4
+# the delay curve bends at the start of the span, so a second entry sits close to the first and
+# fixes the interpolation's slope there: evenly spread entries left the instants 74 ps from their
+# table times at tt, these about 18 ps (offline, on the path delays of a tt capture)
+TABLE_PLACES = (0.0, 0.1, 0.7, 1.0)
 TABLE_PERIODS = 3
 TONE_PHASE_DEG = 0.0
 # the aperture deck's tone, at which the model's sampling instant is measured
@@ -109,7 +113,7 @@ def main():
 
     corner = Corner()
     _, survey = ring_table(corner, CAPTURE_VPLAGE, SURVEY_VANALOG, SURVEY_PERIODS, name="survey")
-    entries = entries_over_span(survey, options.span_ns, TABLE_ENTRIES)
+    entries = entries_over_span(survey, options.span_ns, TABLE_PLACES)
     _, table = ring_table(corner, CAPTURE_VPLAGE, entries, TABLE_PERIODS)
     kept = capture_steps(table, STEPS, span_ns=options.span_ns)
     steps = np.concatenate([[kept[0]] * LEAD_INS, kept, [kept[-1]]])

@@ -188,19 +188,26 @@ def build_table(readings, vplage, stages, count_ns=5.0, period_ns=50.0, margin_n
     return DelayTable(float(vplage), np.array(vanalog), np.array(delay))
 
 
-def entries_over_span(survey, span_ns, count, margin_ns=0.5, resolution_v=1e-3):
-    """VANALOG of count table entries spread evenly in delay over the capture span.
+def entries_over_span(survey, span_ns, places, margin_ns=0.5, resolution_v=1e-3):
+    """VANALOG of table entries over the capture span, placed in delay.
 
-    The survey is a coarse table of the same VPLAGE (few ring periods an entry); the entries
-    start at its first VANALOG and end margin_ns past the span, so that a fine table built on
-    them still covers the span after the survey's counting error."""
-    if count < 2:
-        raise TrimError(f"a table needs at least two entries, asked for {count}")
+    places is a count of entries spread evenly in delay, or the fractions of the span, from 0 to
+    1, at which to put them. The survey is a coarse table of the same VPLAGE (few ring periods an
+    entry); the entries start at its first VANALOG and end margin_ns past the span, so that a fine
+    table built on them still covers the span after the survey's counting error."""
+    if np.ndim(places) == 0:
+        if places < 2:
+            raise TrimError(f"a table needs at least two entries, asked for {places}")
+        fractions = np.linspace(0.0, 1.0, int(places))
+    else:
+        fractions = np.asarray(places, dtype=float)
+        if fractions.size < 2 or fractions[0] != 0 or fractions[-1] != 1 or np.any(np.diff(fractions) <= 0):
+            raise TrimError(f"entry places must rise from 0 to 1, got {list(fractions)}")
     start = survey.delay_ns[0]
     end = start + _number(span_ns, "span") + margin_ns
     if end > survey.delay_ns[-1]:
         raise TrimError(f"the survey reaches {survey.delay_ns[-1]:.2f} ns, short of {end:.2f} ns")
-    vanalog = np.round(survey.vanalog_for(np.linspace(start, end, count)) / resolution_v) * resolution_v
+    vanalog = np.round(survey.vanalog_for(start + (end - start) * fractions) / resolution_v) * resolution_v
     vanalog[0] = survey.vanalog[0]
     if np.any(np.diff(vanalog) <= 0):
         raise TrimError("table entries closer than the VANALOG resolution")

@@ -195,3 +195,21 @@ def test_entries_need_two_or_more():
         return 5.0 + 10.0 * v
     with pytest.raises(TrimError):
         entries_over_span(survey_of(curve, np.linspace(0.2, 1.6, 8), periods=7), 12.0, 1)
+
+
+def test_entries_at_given_places_in_delay():
+    def curve(v):
+        return 5.0 + 10.0 * v
+    survey = survey_of(curve, np.linspace(0.2, 2.0, 10), periods=7)
+    entries = entries_over_span(survey, 12.0, [0.0, 0.1, 0.7, 1.0])
+    delays = curve(entries)
+    assert delays - delays[0] == pytest.approx([0.0, 1.25, 8.75, 12.5], abs=0.02)
+
+
+def test_entry_places_must_rise_from_zero_to_one():
+    def curve(v):
+        return 5.0 + 10.0 * v
+    survey = survey_of(curve, np.linspace(0.2, 2.0, 10), periods=7)
+    for places in ([0.0, 0.7, 0.1, 1.0], [0.1, 0.5, 1.0], [0.0, 0.5, 0.9], [0.0]):
+        with pytest.raises(TrimError):
+            entries_over_span(survey, 12.0, places)
