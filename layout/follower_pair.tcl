@@ -34,7 +34,8 @@ proc riser {x y1 y2 straps} {
 
 # placement
 set mirror_pitch 2.38
-set mirror_fingers 24
+set mirror_fingers 28
+set units 12
 set follower_pitch 0.88
 set row1 14.6
 set row2 20.58
@@ -45,8 +46,8 @@ set main_b 32.02
 # current sources, two rows of 2-finger units, common centroid, dummy units at the ends
 device xcs1 0 $row1 $mirror_fingers 4.0 2.0
 device xcs2 0 $row2 $mirror_fingers 4.0 2.0
-set order1 {main replica replica main main replica replica main main replica}
-set order2 {replica main main replica replica main main replica replica main}
+set order1 {main replica replica main main replica replica main main replica replica main}
+set order2 {replica main main replica replica main main replica replica main main replica}
 
 # followers, one well each: main halves either side of the replica
 device xfm1 $main_a 0 4 10.0 0.5
@@ -54,12 +55,12 @@ device xfr $replica 0 6 10.0 0.5
 device xfm2 $main_b 0 4 10.0 0.5
 
 # current source strips
-set supply_strips {1 23}
+set supply_strips [list 1 [expr {$mirror_fingers - 1}]]
 for {set k 0} {$k <= $mirror_fingers} {incr k 2} { lappend supply_strips $k }
 foreach row {1 2} order [list $order1 $order2] {
     set strips(main$row) {}
     set strips(replica$row) {}
-    for {set u 1} {$u <= 10} {incr u} {
+    for {set u 1} {$u <= $units} {incr u} {
         lappend strips([lindex $order [expr {$u - 1}]]$row) [expr {2 * $u + 1}]
     }
 }
@@ -69,7 +70,7 @@ set mirror_right [expr {0.66 + $mirror_pitch * $mirror_fingers}]
 foreach y [list $row1 $row2] {
     rect metal1 0 [expr {$y + 0.66}] 0.4 [expr {$y + 4.52}]
     rect metal1 [expr {$mirror_right - 0.04}] [expr {$y + 0.66}] [expr {$mirror_right + 0.32}] [expr {$y + 4.52}]
-    foreach k {0 1 22 23} {
+    foreach k [list 0 1 [expr {$mirror_fingers - 2}] [expr {$mirror_fingers - 1}]] {
         set x [expr {0.76 + $mirror_pitch * $k}]
         rect metal1 $x $y [expr {$x + 1.88}] [expr {$y + 0.475}]
         rect metal1 $x [expr {$y + 4.705}] [expr {$x + 1.88}] [expr {$y + 5.2}]
@@ -77,7 +78,7 @@ foreach y [list $row1 $row2] {
 }
 
 # pbias plate over the facing gate pads of both rows
-pin pbias metal2 [expr {0.81 + 2 * $mirror_pitch}] [expr {$row1 + 4.8}] [expr {2.59 + 21 * $mirror_pitch}] [expr {$row2 + 0.38}]
+pin pbias metal2 [expr {0.81 + 2 * $mirror_pitch}] [expr {$row1 + 4.8}] [expr {2.59 + ($mirror_fingers - 3) * $mirror_pitch}] [expr {$row2 + 0.38}]
 
 # current source straps
 set mirror_left 0.36
