@@ -33,7 +33,8 @@ proc riser {x y1 y2 straps} {
 }
 
 # placement
-set mirror_pitch 2.38
+set mirror_length 2.1
+set mirror_pitch [expr {$mirror_length + 0.38}]
 set mirror_fingers 28
 set units 12
 set follower_pitch 0.88
@@ -44,8 +45,8 @@ set replica 22.38
 set main_b 32.02
 
 # current sources, two rows of 2-finger units, common centroid, dummy units at the ends
-device xcs1 0 $row1 $mirror_fingers 4.0 2.0
-device xcs2 0 $row2 $mirror_fingers 4.0 2.0
+device xcs1 0 $row1 $mirror_fingers 4.0 $mirror_length
+device xcs2 0 $row2 $mirror_fingers 4.0 $mirror_length
 set order1 {main replica replica main main replica replica main main replica replica main}
 set order2 {replica main main replica replica main main replica replica main main replica}
 
@@ -72,13 +73,13 @@ foreach y [list $row1 $row2] {
     rect metal1 [expr {$mirror_right - 0.04}] [expr {$y + 0.66}] [expr {$mirror_right + 0.32}] [expr {$y + 4.52}]
     foreach k [list 0 1 [expr {$mirror_fingers - 2}] [expr {$mirror_fingers - 1}]] {
         set x [expr {0.76 + $mirror_pitch * $k}]
-        rect metal1 $x $y [expr {$x + 1.88}] [expr {$y + 0.475}]
-        rect metal1 $x [expr {$y + 4.705}] [expr {$x + 1.88}] [expr {$y + 5.2}]
+        rect metal1 $x $y [expr {$x + $mirror_length - 0.12}] [expr {$y + 0.475}]
+        rect metal1 $x [expr {$y + 4.705}] [expr {$x + $mirror_length - 0.12}] [expr {$y + 5.2}]
     }
 }
 
 # pbias plate over the facing gate pads of both rows
-pin pbias metal2 [expr {0.81 + 2 * $mirror_pitch}] [expr {$row1 + 4.8}] [expr {2.59 + ($mirror_fingers - 3) * $mirror_pitch}] [expr {$row2 + 0.38}]
+pin pbias metal2 [expr {0.81 + 2 * $mirror_pitch}] [expr {$row1 + 4.8}] [expr {$mirror_length + 0.59 + ($mirror_fingers - 3) * $mirror_pitch}] [expr {$row2 + 0.38}]
 
 # current source straps
 set mirror_left 0.36

@@ -11,18 +11,18 @@ C {devices/iopin.sym} -400 -280 0 0 {name=p4 lab=inp}
 C {devices/iopin.sym} -400 -240 0 0 {name=p5 lab=inn}
 C {devices/iopin.sym} -400 -200 0 0 {name=p6 lab=out}
 C {devices/iopin.sym} -400 -160 0 0 {name=p7 lab=vssa}
-T {17.5 kohm nominal and about 12.0 kohm at ff and -40 C} 0 -120 0 0 0.2 0.2 {}
+T {18.2 kohm nominal and about 12.4 kohm at ff and -40 C} 0 -120 0 0 0.2 0.2 {}
 T {a lower value cuts thermal noise but draws more from the followers} 0 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 0 0 0 0 {name=R1 l=1300u w=0.5u b=0 m=1 model=rsil body=vssa spiceprefix=X}
+C {sg13g2_pr/rsil.sym} 0 0 0 0 {name=R1 l=1350u w=0.5u b=0 m=1 model=rsil body=vssa spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=main}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=inp}
-C {sg13g2_pr/rsil.sym} 200 0 0 0 {name=R2 l=1300u w=0.5u b=0 m=1 model=rsil body=vssa spiceprefix=X}
+C {sg13g2_pr/rsil.sym} 200 0 0 0 {name=R2 l=1350u w=0.5u b=0 m=1 model=rsil body=vssa spiceprefix=X}
 C {devices/lab_pin.sym} 200 -30 0 0 {name=l3 lab=inp}
 C {devices/lab_pin.sym} 200 30 0 0 {name=l4 lab=vref}
-C {sg13g2_pr/rsil.sym} 400 0 0 0 {name=R3 l=1300u w=0.5u b=0 m=1 model=rsil body=vssa spiceprefix=X}
+C {sg13g2_pr/rsil.sym} 400 0 0 0 {name=R3 l=1350u w=0.5u b=0 m=1 model=rsil body=vssa spiceprefix=X}
 C {devices/lab_pin.sym} 400 -30 0 0 {name=l5 lab=ref}
 C {devices/lab_pin.sym} 400 30 0 0 {name=l6 lab=inn}
-C {sg13g2_pr/rsil.sym} 600 0 0 0 {name=R4 l=1300u w=0.5u b=0 m=1 model=rsil body=vssa spiceprefix=X}
+C {sg13g2_pr/rsil.sym} 600 0 0 0 {name=R4 l=1350u w=0.5u b=0 m=1 model=rsil body=vssa spiceprefix=X}
 C {devices/lab_pin.sym} 600 -30 0 0 {name=l7 lab=inn}
 C {devices/lab_pin.sym} 600 30 0 0 {name=l8 lab=out}
 T {estimated wire loads} 900 -60 0 0 0.2 0.2 {}

@@ -11,18 +11,18 @@ C {devices/opin.sym} -400 -280 0 0 {name=p4 lab=out_ref}
 C {devices/ipin.sym} -400 -240 0 0 {name=p5 lab=pbias}
 C {devices/iopin.sym} -400 -200 0 0 {name=p6 lab=vdda}
 C {devices/iopin.sym} -400 -160 0 0 {name=p7 lab=vssa}
-T {current sources, 24 fingers of the bias diode, 240 uA each} 0 -420 0 0 0.2 0.2 {}
-T {l=2u as in the bias cell, so the copy holds over the output swing} 0 -400 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -300 0 0 {name=MCM l=2u w=96u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X
+T {current sources, 24 fingers of 4 um, about 230 uA each} 0 -420 0 0 0.2 0.2 {}
+T {l=2.1u against the bias diode's 2u trims the copy to fit the power budget} 0 -400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -300 0 0 {name=MCM l=2.1u w=96u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=16.4p ad=15.2p ps=96.2u pd=87.6u}
+as=19.44p ad=18.24p ps=113.72u pd=105.12u}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l1 lab=pbias}
 C {devices/lab_pin.sym} 20 -330 0 0 {name=l2 lab=vdda}
 C {devices/lab_pin.sym} 20 -300 0 0 {name=l3 lab=vdda}
 C {devices/lab_pin.sym} 20 -270 0 0 {name=l4 lab=out_main}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 -300 0 0 {name=MCR l=2u w=96u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -300 0 0 {name=MCR l=2.1u w=96u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=16.4p ad=15.2p ps=96.2u pd=87.6u}
+as=19.44p ad=18.24p ps=113.72u pd=105.12u}
 C {devices/lab_pin.sym} 280 -300 0 0 {name=l5 lab=pbias}
 C {devices/lab_pin.sym} 320 -330 0 0 {name=l6 lab=vdda}
 C {devices/lab_pin.sym} 320 -300 0 0 {name=l7 lab=vdda}

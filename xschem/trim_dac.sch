@@ -53,7 +53,7 @@ C {devices/lab_pin.sym} 20 280 0 0 {name=l20 lab=vssa}
 C {sg13g2_pr/cap_cmim.sym} 200 250 0 0 {name=CN model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 220 0 0 {name=l21 lab=gate_n}
 C {devices/lab_pin.sym} 200 280 0 0 {name=l22 lab=vssa}
-T {unit current vref / 70 kohm, so the step times the network resistance is fixed} 800 -140 0 0 0.2 0.2 {}
+T {unit current vref / 73 kohm, so the step times the network resistance is fixed} 800 -140 0 0 0.2 0.2 {}
 T {a source follower drives sense, which leaves gate_n the only slow node of the loop} 800 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=MN0 l=1u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -69,16 +69,16 @@ C {devices/lab_pin.sym} 980 0 0 0 {name=l27 lab=gate_p}
 C {devices/lab_pin.sym} 1020 -30 0 0 {name=l28 lab=vdda}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l29 lab=vdda}
 C {devices/lab_pin.sym} 1020 30 0 0 {name=l30 lab=gate_p}
-C {sg13g2_pr/rsil.sym} 1150 0 0 0 {name=RU1 l=1300u w=0.5u b=0 m=1 model=rsil body=vssa spiceprefix=X}
+C {sg13g2_pr/rsil.sym} 1150 0 0 0 {name=RU1 l=1350u w=0.5u b=0 m=1 model=rsil body=vssa spiceprefix=X}
 C {devices/lab_pin.sym} 1150 -30 0 0 {name=l31 lab=sense}
 C {devices/lab_pin.sym} 1150 30 0 0 {name=l32 lab=r1}
-C {sg13g2_pr/rsil.sym} 1300 0 0 0 {name=RU2 l=1300u w=0.5u b=0 m=1 model=rsil body=vssa spiceprefix=X}
+C {sg13g2_pr/rsil.sym} 1300 0 0 0 {name=RU2 l=1350u w=0.5u b=0 m=1 model=rsil body=vssa spiceprefix=X}
 C {devices/lab_pin.sym} 1300 -30 0 0 {name=l33 lab=r1}
 C {devices/lab_pin.sym} 1300 30 0 0 {name=l34 lab=r2}
-C {sg13g2_pr/rsil.sym} 1450 0 0 0 {name=RU3 l=1300u w=0.5u b=0 m=1 model=rsil body=vssa spiceprefix=X}
+C {sg13g2_pr/rsil.sym} 1450 0 0 0 {name=RU3 l=1350u w=0.5u b=0 m=1 model=rsil body=vssa spiceprefix=X}
 C {devices/lab_pin.sym} 1450 -30 0 0 {name=l35 lab=r2}
 C {devices/lab_pin.sym} 1450 30 0 0 {name=l36 lab=r3}
-C {sg13g2_pr/rsil.sym} 1600 0 0 0 {name=RU4 l=1300u w=0.5u b=0 m=1 model=rsil body=vssa spiceprefix=X}
+C {sg13g2_pr/rsil.sym} 1600 0 0 0 {name=RU4 l=1350u w=0.5u b=0 m=1 model=rsil body=vssa spiceprefix=X}
 C {devices/lab_pin.sym} 1600 -30 0 0 {name=l37 lab=r3}
 C {devices/lab_pin.sym} 1600 30 0 0 {name=l38 lab=vssa}
 T {binary sources, every finger a 0.5u unit of the 79u master (1/158 each)} 0 460 0 0 0.2 0.2 {}
