@@ -158,3 +158,7 @@ With the cascoded driver the gate falls in 52 to 54 ps at ff_hot against 50 ps, 
 Pedestal match with the top-level loads
 ---------------------------------------
 With the 90 um switch, the replica's pedestal differed from the main's by 20.0, 13.2 and 23.7 mV at tt, ss_cold and ff_hot at VIN = VREF = 1.2 V (pedestal deck on the whole probe, runs p1_ped_tt and p0_ped_*). The capacitance that the network and the trim loop put on VREF takes a larger share of the replica switch's channel charge than the 50 ohm VIN source takes from the main switch. A series rsil of its own between the pin and the replica gave -4.1, -6.0 and +2.0 mV at 18 ohm (runs p5_ped_*), +1.3, -3.4 and +10.2 mV at 24 ohm, and +11 and +37.5 mV at 37 and 101 ohm at tt. The charge split follows the source resistance at about 0.8 mV an ohm, and no single value holds all three corners within 2 mV.
+
+Difference network resistance against follower headroom
+-------------------------------------------------------
+The plan put the network at 10 kohm at its lowest corner, but with the 40 um followers that value cannot keep both the three-fold follower bias and 150 mV of current-source headroom at VIN 1.4 V, ss_cold and 3.0 V. At 10.1 kohm (1100 um rsil) the worst draw is 95 uA at VIN 0.3 V with ss devices and bcs resistors at -40 C, which needs about 290 uA, and 260 uA already leaves only 145 mV (scratch DC sweeps of the probe head). A 1300 um rsil with 240 uA sources gave 323.9 to 331.4 uV at 125 C (noise deck, runs n1_*) but 4.56 mW at tt (run p1_tt), over the 4.5 mW budget, so the network uses 1350 um rsil (12.4 kohm at ff and -40 C) with sources at about 230 uA, which gives 326.6 to 334.6 uV (runs n2_*) and 4.48 mW (run p2_tt). A 150 uA opamp tail with a larger Miller capacitor took only 3 uV more off and brought the closed loop to 12.4 MHz at ss and 125 C, and a shorter or longer nulling rsil added noise, so the opamp is unchanged.
