@@ -182,3 +182,7 @@ With an 18 um ramp capacitor the drawn cell gave a coarse span of 24.85 ns at ss
 Fast edge of the drawn cell
 ---------------------------
 The first drawn cells gave a fast edge of 1.09 to 1.18 ns (delay_cell configuration, extracted) against under 1 ns, where the schematic gave 0.57 ns. At the fast edge the ramp still sits at VSSA, so the trip sense PMOS is fully on and the 2 um sense reset could only pull the sense node to a ratioed level until the ramp was back, and the ramp waits for the heavily loaded buffered input. A 6 um sense reset, which pulls the sense node down without waiting for the ramp, gives 1.00, 1.09 and 1.01 ns at tt, ss_cold and ff_hot, still over 1 ns. The remaining delay is not yet located; the long gate and drain columns of the stacked inverters couple their input and output by about 5 fF each in the extraction, and the input inverter, which must stay the size of the next stage's, drives the buffered input's 14 um of gate.
+
+Difference network resistance against follower headroom
+-------------------------------------------------------
+The plan put the network at 10 kohm at its lowest corner, but with the 40 um followers that value cannot keep both the three-fold follower bias and 150 mV of current-source headroom at VIN 1.4 V, ss_cold and 3.0 V. At 10.1 kohm (1100 um rsil) the worst draw is 95 uA at VIN 0.3 V with ss devices and bcs resistors at -40 C, which needs about 290 uA, and 260 uA already leaves only 145 mV (scratch DC sweeps of the probe head). A 1300 um rsil with 240 uA sources gave 323.9 to 331.4 uV at 125 C (noise deck, runs n1_*) but 4.56 mW at tt (run p1_tt), over the 4.5 mW budget, so the network uses 1350 um rsil (12.4 kohm at ff and -40 C) with sources at about 230 uA, which gives 326.6 to 334.6 uV (runs n2_*) and 4.48 mW (run p2_tt). A 150 uA opamp tail with a larger Miller capacitor took only 3 uV more off and brought the closed loop to 12.4 MHz at ss and 125 C, and a shorter or longer nulling rsil added noise, so the opamp is unchanged.
