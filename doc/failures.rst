@@ -186,3 +186,7 @@ The first drawn cells gave a fast edge of 1.09 to 1.18 ns (delay_cell configurat
 Difference network resistance against follower headroom
 -------------------------------------------------------
 The plan put the network at 10 kohm at its lowest corner, but with the 40 um followers that value cannot keep both the three-fold follower bias and 150 mV of current-source headroom at VIN 1.4 V, ss_cold and 3.0 V. At 10.1 kohm (1100 um rsil) the worst draw is 95 uA at VIN 0.3 V with ss devices and bcs resistors at -40 C, which needs about 290 uA, and 260 uA already leaves only 145 mV (scratch DC sweeps of the probe head). A 1300 um rsil with 240 uA sources gave 323.9 to 331.4 uV at 125 C (noise deck, runs n1_*) but 4.56 mW at tt (run p1_tt), over the 4.5 mW budget, so the network uses 1350 um rsil (12.4 kohm at ff and -40 C) with sources at about 230 uA, which gives 326.6 to 334.6 uV (runs n2_*) and 4.48 mW (run p2_tt). A 150 uA opamp tail with a larger Miller capacitor took only 3 uV more off and brought the closed loop to 12.4 MHz at ss and 125 C, and a shorter or longer nulling rsil added noise, so the opamp is unchanged.
+
+Table entries over the resized cell's knee
+------------------------------------------
+With the resized delay cell the survey from 0.6 to 2.0 V reached 20.83 ns at tt, exactly the 12.5 ns that the span needs, so the capture stopped (run capn_tt). With the survey taken to 2.1 V, the top of VANALOG at 3.0 V, four entries spread evenly in delay left the sampling instants 78 ps from their table times at tt (timing_error_ps, run capn_tt), while ss_cold gave 33 ps (run capn_ss_cold). The path's slope rises from 6.9 to 9.6 ns/V over the first 0.6 V of the span at tt and then falls slowly, and the cubic through four even entries misses that bend. Offline, on that run's own path delays, even entries gave 74 ps and entries at 0, 0.1, 0.7 and 1 of the span gave 18 ps at tt and 10 ps at ss_cold, so the table now places its second entry close to the first at no extra ring time.
