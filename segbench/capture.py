@@ -21,10 +21,10 @@ CAPTURE_VPLAGE = 1.6
 STEPS = 32
 LEAD_INS = 1
 
-# the span starts above the knee of the delay curve, which lies below 0.6 V at every corner,
-# and a survey of eight ring periods an entry spreads the table's entries over it; the survey
-# ends at 2.1 V, the top of VANALOG at a 3.0 V supply
-SURVEY_VANALOG = np.linspace(0.6, 2.1, 3)
+# a survey of eight ring periods an entry spreads the table's entries over the span, from
+# 0.6 V to the top of VANALOG at the run's supply, since the delay curve is flattest at ff_hot
+SURVEY_START = 0.6
+VANALOG_HEADROOM = 0.9
 SURVEY_PERIODS = 0
 # the delay curve bends at the start of the span, so a second entry sits close to the first and
 # fixes the interpolation's slope there: evenly spread entries left the instants 74 ps from their
@@ -112,7 +112,8 @@ def main():
     tone_hz = options.tone_mhz * 1e6
 
     corner = Corner()
-    _, survey = ring_table(corner, CAPTURE_VPLAGE, SURVEY_VANALOG, SURVEY_PERIODS, name="survey")
+    survey_vanalog = np.linspace(SURVEY_START, corner.vdd - VANALOG_HEADROOM, 3)
+    _, survey = ring_table(corner, CAPTURE_VPLAGE, survey_vanalog, SURVEY_PERIODS, name="survey")
     entries = entries_over_span(survey, options.span_ns, TABLE_PLACES)
     _, table = ring_table(corner, CAPTURE_VPLAGE, entries, TABLE_PERIODS)
     kept = capture_steps(table, STEPS, span_ns=options.span_ns)
