@@ -30,50 +30,30 @@ Two commands do all the set-up on a fresh machine. The tools (xschem, ngspice, I
 
 ## Results
 
-Figures from the whole CI run (.ci/run) on a clean clone of commit 18570a4 with an empty HOME on 8 cores, run "ci_18570a4". It simulated the sampler, the follower pair and the delay cell as extracted from their layouts and every other cell as its schematic. Ranges span tt, ss_cold (3.0 V, -40 C) and ff_hot (3.6 V, 125 C), with the temperatures a row adds. The verdict of signoff/segtrace.toml was SIGNOFF OPEN, with only the ring_match row failing, which stands in signoff/pending, and each drawn cell's own configuration passed.
+The figures of the whole CI run "ci_18570a4" that this section used to give no longer describe the design, because the sampler, follower pair, difference network, opamp and delay cell have since been resized and the drawn cells redrawn. The table gives single bench runs of the present design, each named, schematic with the sampler, follower pair and delay cell extracted, over tt, ss_cold (3.0 V, -40 C) and ff_hot (3.6 V, 125 C). What is not met is listed in signoff/pending.
 
-| Row | Limit | Result | Source |
+| Row | Limit | Result | Run |
 |---|---|---|---|
-| Reconstructed amplitude after trim | 0.95 to 1.05 | 0.994 (ss_cold) to 0.9997 | transistors, drawn cells extracted |
-| RMS error of the 100 MHz capture | 3% of pk-pk | 0.09% to 0.38% (ss_cold) | transistors, drawn cells extracted |
-| Capture span, from the measured sampling instants | 10 ns | 12.00 (ff_hot) to 12.06 ns | transistors, drawn cells extracted |
-| Sampling instants against the delay table, after one constant | 50 ps | 8.8 (ff_hot) to 31.4 ps (ss_cold) | transistors, drawn cells extracted |
-| Path against ring under mismatch, 10 samples at tt | 40 ps | 9.1 to 121.5 ps, 5 samples outside (open) | transistors, drawn delay cell extracted |
-| Track bandwidth | 2 GHz | 2.09 GHz (ss_cold at 125 C) to 5.14 GHz | transistors, drawn cells extracted |
-| Noise per sample at 125 C (estimate from .noise plus kT/C) | 400 uV | 372 to 392 uV | schematic with extracted sampler and follower pair |
-| Offset after 27 C trim, 20 mismatch samples at -40, 27, 125 C | +/-10 mV | -4.4 to 4.0 mV in all 60 runs | transistors, drawn cells extracted |
-| Offset before trim, same runs | reported | -16.4 to 2.0 mV | transistors, drawn cells extracted |
-| Deviation from the best-fit line, 0.3 to 1.4 V | 8 mV | 1.1 to 3.7 mV | transistors, drawn cells extracted |
-| Monotonic delay span at VPLAGE 1.2 V | 20 ns | 24.6 (ss_cold) to 29.9 ns | transistors, drawn delay cell extracted |
-| Power capturing at tt, 3.3 V | 6 mW | 3.57 mW | transistors, drawn cells extracted |
-| Output amplifier phase margin, by injection with every load in place | 50 deg | 51.7 deg (ff_hot, -40 C) to 65.2 deg | schematic with extracted followers |
-| Start-up, supply ramp to bias and output in their settled bands | 5 us | 0.52 to 0.66 us (ss_cold) | transistors, drawn cells extracted |
-| VOUT follows a 100 mV step after start-up | 5 mV | 1.7 to 3.1 mV | transistors, drawn cells extracted |
-| Model against transistors, rms | 4 mV | 3.52 (tt), 3.17 (ss_cold), 3.76 mV (ff_hot) | model from block decks against transistors |
-| One acquisition pulse per TRIG edge, high 10, 25, 40 ns | exactly 1 | 1 at every corner | transistors, drawn delay cell extracted |
-| VOUT at the last four coarse entries (tt) | 3% of pk-pk | 0.62% | transistors, drawn cells extracted |
-| Counter bench and reset test | 0 failures | 0 | RTL in Icarus |
-| Counter flow, slow and fast with 5% derate | slack 0 ns, no route violation | setup 1.93 ns, hold 0.08 ns, 0 violations | routed layout |
-
-The capture span starts at VANALOG 0.6 V, above the knee of the delay curve, and the acquisition pulse is steady from the first trigger (first_shift_ps 0.03 to 0.27 ps in the capture runs). The model's difference grew from 1.20, 0.88 and 2.66 mV in the previous CI run (span from 0.2 V) to the figures above, because its 100 MHz fit lags the transistors' by 65 to 91 ps, which is not explained yet (signoff/pending). What is not met or not built is listed in signoff/pending.
+| Reconstructed amplitude after trim | 0.95 to 1.05 | 0.967 (ss_cold) to 1.027 (ff_hot) | capm_* |
+| RMS error of the 100 MHz capture | 3% of pk-pk | 0.23% to 1.92% (ff_hot) | capm_* |
+| Sampling instants against the delay table | 50 ps | 20.8 (tt), 32.8 (ss_cold), 186.6 ps (ff_hot, open) | capm_* |
+| Model against transistors | 4 mV (plan 2 mV) | 1.35 (tt), 1.30 (ss_cold), 7.85 mV (ff_hot, open) | capm_* |
+| Path against ring, 10 mismatch samples at tt | 40 ps | 3.3 to 17.3 ps | rm_x4 |
+| Equivalent-time response, 42.5 to 502.5 MHz | 0.97 to 1.03 | 0.985 to 1.022 | fl_* |
+| Noise per sample at 125 C (estimate) | 400 uV (plan 340 uV) | 324.5 to 332.7 uV | nz_* |
+| Track bandwidth | 2 GHz (plan 2.5 GHz) | 2.385 GHz at ss_cold and 125 C | g_track_ss_cold |
+| Pedestal match at VIN = VREF = 1.2 V | 2 mV | -0.72 to +0.92 mV (schematic) | a2_ped_* |
+| Switch gate overshoot | 50 mV | 38 to 43 mV | g_trig_* |
+| Output amplifier phase margin by injection | 50 deg (plan 55) | 56.2 (ff_hot, -40 C) to 71.1 deg | s2_* |
+| Power capturing at tt, 3.3 V | 6 mW (plan 4.5) | 4.48 mW, before the delay cell was resized | p2_tt |
+| Deviation from the best-fit line | 8 mV (plan 4) | 4.36 to 5.49 mV | l2_* |
+| Counter flow, slow and fast with 5% derate | slack 0 ns | setup 1.70 ns, hold 0.08 ns | flow bench at tt |
 
 ## CI time
 
-The run "ci_18570a4" took 1589 s of wall time and 171.6 CPU-minutes for `make test`, within 30 minutes but over the 150 CPU-minutes of the budget (signoff/pending, ci_budget). Two other simulations shared the machine during the run, so its CPU time reads somewhat high. The ledger below sums the run time of each bench's runs in that CI run from their log times; the machine was oversubscribed (load about 18 on 8 cores), so each entry is roughly 1.5 times its CPU time.
+The ledger of the run "ci_18570a4" (1589 s, 171.6 CPU-minutes, with other simulations on the machine) is out of date. The resized delay cell costs about 1.6 to 1.7 times as much CPU a ring period in the capture's table decks, and the flatness, aperture and 200 MHz capture benches are new. A capture took 23 to 28 CPU-minutes a corner in runs capm_*, with other runs on the machine. The CI time of the present design is not recorded yet (signoff/pending, ci_budget).
 
-| Bench | Runs in CI | Run minutes in CI |
-|---|---|---|
-| capture (survey and four-entry ring table, trim, capture, model decks) | 3 | 115 |
-| offset (probe alone, 1 ns steps on DC readings) | 60 | 83 |
-| ring_match (10 mismatch samples at tt) | 10 | 21 |
-| linearity (probe alone) | 3 | 13 |
-| delay | 3 | 7 |
-| startup (6 us tail with TRIG stopped) | 3 | 6 |
-| flow | 1 | 4 |
-| coarse (eight-period table) | 1 | 4 |
-| stability, trigger, track, noise, power, logic, with the planted faults | 30 | 3 |
-
-The standalone ring bench was dropped from the configuration, since the capture command runs the same ring deck at every corner.
+The plots below come from earlier runs and were not redrawn.
 
 ![capture at tt](doc/capture_tt.png)
 
