@@ -45,7 +45,7 @@ The figures of the whole CI run "ci_18570a4" that this section used to give no l
 | Pedestal match at VIN = VREF = 1.2 V | 2 mV | -0.72 to +0.92 mV (schematic) | a2_ped_* |
 | Switch gate overshoot | 50 mV | 38 to 43 mV | g_trig_* |
 | Output amplifier phase margin by injection | 50 deg (plan 55) | 56.2 (ff_hot, -40 C) to 71.1 deg | s2_* |
-| Power capturing at tt, 3.3 V | 6 mW (plan 4.5) | 4.48 mW, before the delay cell was resized | p2_tt |
+| Power capturing at tt, 3.3 V | 6 mW (plan 4.5) | 5.74 mW | power bench in the CI run of cce9b1d |
 | Deviation from the best-fit line | 8 mV (plan 4) | 4.36 to 5.49 mV | l2_* |
 | Counter flow, slow and fast with 5% derate | slack 0 ns | setup 1.70 ns, hold 0.08 ns | flow bench at tt |
 
