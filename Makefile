@@ -16,7 +16,7 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all netlists rtl layouts capture plots long-record datasheet-runs test pytest signoff clean
+.PHONY: all netlists rtl layouts capture plots long-record datasheet-runs curves test pytest signoff clean
 
 all: netlists rtl layouts
 
@@ -61,6 +61,14 @@ long-record:
 datasheet-runs: all
 	signoff sim benches/datasheet.toml aperture --corner tt --out build/signoff/aperture
 	signoff sim benches/datasheet.toml stress --corner ff_hot --out build/signoff/stress
+
+# the datasheet's curves, outside CI: bench runs two at a time into build/signoff/curves, then
+# the PNGs in doc/; the aperture curve reads the run of datasheet-runs, the offset curve the
+# values of a signoff run that holds the offset rows, and the layouts need KLayout's Python
+OFFSET_RUN ?= build/signoff/segtrace
+PYTHON_EXE ?= python3
+curves: all
+	PYTHON_EXE=$(PYTHON_EXE) $(PYTHON) -m segbench.curves --aperture build/signoff/aperture --offset $(OFFSET_RUN)
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -81,6 +81,13 @@ The delay table is built with TRIG stopped and RING_EN high. The counter samples
 
 The delay cell discharges a 16 um square cap_cmim ramp from VDDA through the series PMOS (8 by 0.5 um, gate VANALOG) and the parallel NMOS (16 by 26 um, gate VPLAGE) until a PMOS sense with a long bleed trips, and two inverters restore the edge. The parallel NMOS sets the slope over the capture span, so it is sized for matching, with its source on VSSA. Two series switches steer its current onto the ramp from the firing edge to the trip, and a PMOS holds its drain at VDDA in between, so it stays saturated and its gate charge does not swing with each edge. A dummy of the series PMOS keeps the charge that VANALOG sees the same at both edges. The ring's last stage drives a NAND tap, so RING_CLK idles low. Near the bottom of VANALOG the ramp reaches the trip while the series PMOS still conducts, so the delay rises slowly there, and a capture table therefore starts at VANALOG 0.6 V. A survey at PERIODS = 0 (0.6 V, VDDA - 0.9 V and midway) gives the rough curve, and four entries at PERIODS = 3 are then placed at 0, 0.1, 0.7 and 1 of the delay from 0.6 V to 12.5 ns past it, the second close to the first where the curve bends. The capture's 32 steps are spread evenly in delay over the first 12 ns of that table.
 
+Delay
+-----
+
+.. image:: delay_curves.png
+
+The delay from the TRIG edge to the fall of the switch gate rises with VANALOG at both VPLAGE settings, slowly near 0 V and faster towards the top. At the capture VPLAGE of 1.6 V it runs from 9.28 ns at 0 V to 27.5 ns at VDDA - 0.9 V, and at the coarse VPLAGE of 1.2 V it reaches 40.0 ns at 1.7 V (delay bench at tt, one trigger a point, run delay_tt, delay cell and sampler extracted, other cells schematic). A second trigger at the last point repeats the first within 0.7 ps.
+
 Trim
 ----
 
@@ -125,10 +132,17 @@ The sampling instant is the table's delay at each VANALOG plus a path latency me
 
 The transistor capture and the model's render are both reconstructed with the same 27 C trim line, so offset drift and gain error show in both.
 
+Track response
+--------------
+
+.. image:: track_response.png
+
+The response from the input's EMF behind 50 ohm to the main hold node, with the switch held on and the follower pair and difference network inputs as loads, is taken at VIN 0.3, 1.2 and 1.4 V (a copy of the track deck that writes the curve, runs track_tt, track_ss_cold and track_ff_hot, sampler and follower pair extracted, bias schematic). At each corner's own temperature the lowest -3 dB point is 3.39 GHz at tt, 3.09 GHz at ss_cold and 3.44 GHz at ff_hot, each at VIN 1.4 V, where the switch has the least overdrive. The bandwidth row is judged at -40, 27 and 125 C at every corner, and its lowest figure, with ss devices at 125 C, is the one in the results.
+
 Equivalent-time response
 ------------------------
 
-The reconstructed amplitude depends on the input's frequency through the track pole and the follower's pull, and the two act in opposite directions. The flatness deck holds the delay at the capture's first VANALOG and feeds tones of 2.5, 42.5, 202.5 and 502.5 MHz, each of n + 1/8 periods a trigger, so that every tone steps its phase by 45 degrees a trigger and the output's settling loss is the same for all. Each tone gets a lead-in and eight readings, and the amplitude of the first harmonic over the eight is taken against the 2.5 MHz tone's. The table below is from the flatness bench, with the sampler and follower pair extracted and the other cells schematic (runs fl_tt2, fl_ss_cold and fl_ff_hot).
+The reconstructed amplitude depends on the input's frequency through the track pole and the follower's pull, and the two act in opposite directions. The flatness deck holds the delay at the capture's first VANALOG and feeds tones of 2.5, 42.5, 202.5 and 502.5 MHz, each of n + 1/8 periods a trigger, so that every tone steps its phase by 45 degrees a trigger and the output's settling loss is the same for all. Each tone gets a lead-in and eight readings, and the amplitude of the first harmonic over the eight is taken against the 2.5 MHz tone's. The same deck first steps the input by 100 mV 1.2 ns and 0.5 ns before the gate falls and prints the follower's pull (pull_k) and its pole (follower_ps). The table below is from the flatness bench, with the sampler, follower pair and delay cell extracted and the other cells schematic (runs flatness_tt, flatness_ss_cold and flatness_ff_hot).
 
 .. list-table::
    :header-rows: 1
@@ -140,30 +154,32 @@ The reconstructed amplitude depends on the input's frequency through the track p
      - pull_k
      - follower_ps
    * - tt
-     - 0.985
-     - 0.994
-     - 1.010
-     - 0.12
-     - 196
+     - 0.984
+     - 0.992
+     - 1.002
+     - 0.120
+     - 187
    * - ss_cold
      - 0.985
-     - 0.995
-     - 1.011
-     - 0.12
-     - 191
+     - 0.994
+     - 1.008
+     - 0.122
+     - 182
    * - ff_hot
      - 0.985
-     - 0.996
-     - 1.022
-     - 0.13
-     - 217
+     - 0.994
+     - 1.012
+     - 0.126
+     - 205
 
-The pull_k and follower_ps columns come from the same deck's step runs (run fl0_*, with the deck's tones turned off). The 42.5 MHz tone reads about 1.5% low at every corner. At that frequency the pull and the track pole are both under 0.1%, so the loss comes from the input's coupling into the held node during the 48 ns hold, which differs between tones with the input's phase at the read.
+.. image:: equivalent_time_response.png
+
+The lines are the model's ratio from 50 to 500 MHz with each corner's pull_k and follower_ps from the same run and the track pole at VIN 1.2 V from the track bench (runs track_*), sampled like the deck at eight phases 45 degrees apart. The 42.5 MHz tone reads about 1.5% low at every corner, where the model reads within 0.03%. At that frequency the pull and the track pole are both under 0.1%, so the loss comes from the input's coupling into the held node during the 48 ns hold, which differs between tones with the input's phase at the read. The model does not hold that coupling, so it reads 1.4 to 1.6% above the transistors at 202.5 MHz and 1.3 to 2.0% above them at 502.5 MHz.
 
 Noise
 -----
 
-The noise per sample is an estimate, because ngspice has no periodic noise analysis: kT/C of both hold capacitors by formula plus the post-hold chain from .noise in hold, referred to the input through the measured gain. The split below is at 125 C, with the sampler and follower pair extracted and the other cells schematic (noise bench, runs g_noise_*). The totals are the deck's own figures, while the split by block was summed from the deck's per-device noise by a script that is not part of the project, so it is not checked in CI.
+The noise per sample is an estimate, because ngspice has no periodic noise analysis: kT/C of both hold capacitors by formula plus the post-hold chain from .noise in hold, referred to the input through the measured gain. The split below is at 125 C at every corner, with the sampler and follower pair extracted and the other cells schematic (runs noise_tt, noise_ss_cold and noise_ff_hot). A copy of the noise deck runs .noise in hold with a summary point, so that ngspice keeps every device's integrated output noise. The curve generator (segbench.curves) sums those by block in power, checks that they add up to the deck's total within 1%, and refers them to the input through the same gain. The split is drawn outside CI, while the totals are the noise row's own figure.
 
 .. list-table::
    :header-rows: 1
@@ -172,38 +188,55 @@ The noise per sample is an estimate, because ngspice has no periodic noise analy
      - tt
      - ss_cold
      - ff_hot
-   * - kT/C, both holds
-     - 193.6
-     - 187.6
-     - 200.6
    * - difference network
-     - 221
-     - 220
-     - 223
+     - 210.4
+     - 212.1
+     - 209.9
+   * - kT/C, both holds
+     - 193.7
+     - 187.7
+     - 200.7
    * - opamp
-     - 123
-     - 121
-     - 126
+     - 123.2
+     - 123.1
+     - 125.0
    * - trim DAC
-     - 81
-     - 82
-     - 80
+     - 77.3
+     - 79.2
+     - 75.6
    * - followers
-     - 53
-     - 51
-     - 55
-   * - each sampler in hold
-     - 24
-     - 21
-     - 28
+     - 52.3
+     - 51.1
+     - 54.2
+   * - both samplers in hold
+     - 34.1
+     - 22.9
+     - 38.9
    * - bias
-     - 15
-     - 15
-     - 14
+     - 17.0
+     - 16.7
+     - 17.4
+   * - VREF branches
+     - 15.4
+     - 15.4
+     - 15.6
+   * - 50 ohm sources
+     - 4.7
+     - 4.5
+     - 5.1
    * - total estimate
-     - 335.1
-     - 329.9
-     - 342.5
+     - 327.7
+     - 324.5
+     - 332.7
+
+.. image:: noise_budget.png
+
+Output amplifier loop
+---------------------
+
+.. image:: loop_gain.png
+
+The loop gain of the output amplifier and of the trim DAC's V/R loop is found by voltage and current injection at an input gate, with every load in place, at VIN 0.3 and 1.4 V (a copy of the stability deck that writes the curves, runs loop_tt, loop_ss_cold and loop_ff_hot, follower pair extracted, other cells schematic). At the corners' own temperatures the amplifier has 63.5, 65.5 and 61.8 degrees of phase margin and 21.6, 22.4 and 20.7 dB of gain margin at tt, ss_cold and ff_hot, and the trim loop has 77.7, 79.2 and 76.3 degrees. The closed loop from the main follower output to VOUT is 21.1, 17.0 and 19.3 MHz wide. The stability rows are judged at -40, 27 and 125 C at every corner, so their lowest figures in the results can lie below these.
 
 Long records
 ------------
@@ -253,3 +286,30 @@ Delay table from the ring and counter at VPLAGE 1.6 V, tt (same run).
 .. image:: long_record.png
 
 A 3000-step record of a repeated supply droop rendered by the model with the block parameters of the same run's tt capture (``make long-record``): the 56.9 mV droop is recovered as 57.3 mV, with 0.88 mV rms error and 320 uV of noise per sample.
+
+Layout
+------
+
+The drawn cells are generated by Magic scripts from the kit's device generators and are shown below from their GDS with the kit's KLayout layer properties (``make curves``). The sampler holds the switch, its half-size dummy and the cap_cmim hold capacitor. The follower pair holds its current sources in two common-centroid rows above three follower wells, with the main follower's halves either side of the replica.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Width (um)
+     - Height (um)
+   * - sampler
+     - 44.34
+     - 16.30
+   * - follower_pair
+     - 72.00
+     - 30.13
+   * - delay_cell
+     - 82.16
+     - 28.60
+
+.. image:: layout_sampler.png
+
+.. image:: layout_follower_pair.png
+
+.. image:: layout_delay_cell.png
