@@ -139,6 +139,13 @@ Track response
 
 The response from the input's EMF behind 50 ohm to the main hold node, with the switch held on and the follower pair and difference network inputs as loads, is taken at VIN 0.3, 1.2 and 1.4 V (a copy of the track deck that writes the curve, runs track_tt, track_ss_cold and track_ff_hot, sampler and follower pair extracted, bias schematic). At each corner's own temperature the lowest -3 dB point is 3.39 GHz at tt, 3.09 GHz at ss_cold and 3.44 GHz at ff_hot, each at VIN 1.4 V, where the switch has the least overdrive. The bandwidth row is judged at -40, 27 and 125 C at every corner, and its lowest figure, with ss devices at 125 C, is the one in the results.
 
+Aperture
+--------
+
+.. image:: aperture.png
+
+The effective sampling instant is the moment at which the input equalled the held value less its DC pedestal, found on the capture's 100 MHz tone crossing each level rising and falling at the first kept trigger (aperture bench of ``make datasheet-runs``, the full deck with three levels and 1 ps steps at 1.2 V, run aperture at tt, sampler, follower pair and delay cell extracted, other cells schematic). It lies 7.5 to 8.6 ps before the gate's fall through half the supply at VIN 0.3 V and 23.9 to 24.3 ps before it at 1.4 V, because the switch turns off earlier as its overdrive falls. The rising and falling crossings agree within 1.2 ps at every level, and the run with 1 ps steps moves the 1.2 V instant by 0.1 ps (aperture_fine_ps -18.87 ps against -18.77 ps). The main sampler's own pedestal runs from -138 mV at 0.3 V to -67 mV at 1.4 V, and the replica at VREF cancels the part at 1.2 V.
+
 Equivalent-time response
 ------------------------
 

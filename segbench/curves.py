@@ -167,8 +167,8 @@ def flatness_plot(runs_dir, path):
         axis.axhline(limit, color="0.5", linewidth=0.8, linestyle="--")
     axis.set_xlabel("tone (MHz)")
     axis.set_ylabel("amplitude over the 2.5 MHz tone's")
-    axis.set_ylim(0.96, 1.04)
-    axis.legend(fontsize=6.5, ncol=2, loc="upper left")
+    axis.set_ylim(0.94, 1.04)
+    axis.legend(fontsize=6.5, ncol=2, loc="lower right")
     names = ", ".join(run.name for run in runs if run.name.startswith("flatness"))
     finish(figure, path, f"flatness bench, runs {names}, with the track bench's bandwidth at VIN 1.2 V; "
                          f"{netlist_note(runs)}; lines from the model")
