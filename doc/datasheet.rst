@@ -144,7 +144,7 @@ Aperture
 
 .. image:: aperture.png
 
-The effective sampling instant is the moment at which the input equalled the held value less its DC pedestal, found on the capture's 100 MHz tone crossing each level rising and falling at the first kept trigger (aperture bench of ``make datasheet-runs``, the full deck with three levels and 1 ps steps at 1.2 V, run aperture at tt, sampler, follower pair and delay cell extracted, other cells schematic). It lies 7.5 to 8.6 ps before the gate's fall through half the supply at VIN 0.3 V and 23.9 to 24.3 ps before it at 1.4 V, because the switch turns off earlier as its overdrive falls. The rising and falling crossings agree within 1.2 ps at every level, and the run with 1 ps steps moves the 1.2 V instant by 0.1 ps (aperture_fine_ps -18.87 ps against -18.77 ps). The main sampler's own pedestal runs from -138 mV at 0.3 V to -67 mV at 1.4 V, and the replica at VREF cancels the part at 1.2 V.
+The effective sampling instant is the moment at which the input equalled the held value less its DC pedestal, found on the capture's 100 MHz tone crossing each level rising and falling at the first kept trigger (aperture bench of ``make datasheet-runs``, the full deck with three levels and 1 ps steps at 1.2 V, run aperture at tt, sampler, follower pair and delay cell extracted, other cells schematic). It lies 7.5 to 8.6 ps before the gate's fall through half the supply at VIN 0.3 V and 23.9 to 24.3 ps before it at 1.4 V, because the switch turns off earlier as its overdrive falls. The rising and falling crossings agree within 1.2 ps at every level. With time steps of 1 ps the 1.2 V instant against the gate fall changes by 0.1 ps (-18.87 against -18.77 ps), although both move 6.0 ps later against the trigger (step_shift_ps). The main sampler's own pedestal runs from -138 mV at 0.3 V to -67 mV at 1.4 V, and the replica at VREF cancels the part at 1.2 V.
 
 Equivalent-time response
 ------------------------
@@ -182,6 +182,13 @@ The reconstructed amplitude depends on the input's frequency through the track p
 .. image:: equivalent_time_response.png
 
 The lines are the model's ratio from 50 to 500 MHz with each corner's pull_k and follower_ps from the same run and the track pole at VIN 1.2 V from the track bench (runs track_*), sampled like the deck at eight phases 45 degrees apart. The 42.5 MHz tone reads about 1.5% low at every corner, where the model reads within 0.03%. At that frequency the pull and the track pole are both under 0.1%, so the loss comes from the input's coupling into the held node during the 48 ns hold, which differs between tones with the input's phase at the read. The model does not hold that coupling, so it reads 1.4 to 1.6% above the transistors at 202.5 MHz and 1.3 to 2.0% above them at 502.5 MHz.
+
+Transfer error
+--------------
+
+.. image:: transfer_error.png
+
+The whole sampling path reads twelve DC levels from 0.3 to 1.4 V, four triggers each at VANALOG 0.5 V with trim code 16, and the last reading of each level is compared with the best-fit line through all twelve (a copy of the linearity deck that writes the readings, runs linearity_tt, linearity_ss_cold and linearity_ff_hot, sampler, follower pair and delay cell extracted, other cells schematic). The largest deviation is 5.44 mV at tt, 4.66 mV at ss_cold and 2.95 mV at ff_hot, each at an end of the range. The fitted gain is 1.025, 1.022 and 1.048, and the trim's gain term g removes it in reconstruction.
 
 Noise
 -----

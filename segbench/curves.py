@@ -247,12 +247,13 @@ def linearity_plot(runs_dir, path):
         runs.append(run)
         data = run.table("linearity_levels")
         axis.plot(data[:, 0], 1e3 * data[:, 1], "o-", color=COLORS[corner], markersize=3,
-                  label=f"{corner}, gain {run.figure('gain'):.4f}, largest {run.figure('deviation_mv'):.2f} mV")
+                  label=f"{corner}: gain {run.figure('gain'):.4f}, {run.figure('deviation_mv'):.2f} mV")
     for limit in (-8, 8):
         axis.axhline(limit, color="0.5", linewidth=0.8, linestyle="--")
     axis.set_xlabel("VIN (V)")
     axis.set_ylabel("VOUT less the best-fit line (mV)")
-    axis.legend(loc="lower center")
+    axis.set_ylim(-12, 9)
+    axis.legend(loc="lower center", ncol=3, fontsize=6)
     finish(figure, path, f"linearity bench, last of four samples a level, runs {', '.join(run.name for run in runs)}; "
                          f"{netlist_note(runs)}")
 
