@@ -93,6 +93,13 @@ Trim
 
 The trim procedure (segtrace.trim) applies VIN = 1.0 V and 1.4 V at code 16 and 27 C, fits VOUT = g (VIN - VREF) + VREF + o, sets the code 16 - round(o / 1.90 mV) and checks the offset once at 1.2 V. It rejects a garbled counter reading, an OVERFLOW, a missing DONE and a table step that does not increase. Reconstruction (segtrace.reconstruct) places the readings on the table's time axis by a monotone cubic through the entries, removes g and o, and fits the 100 MHz tone.
 
+Offset
+------
+
+.. image:: offset.png
+
+The offset at VIN 1.2 V is shown before trim, at code 16, and after the trim at 27 C with the code that the trim chose, read at -40, 27 and 125 C in the same session as the trim (offset bench at tt, two mismatch samples, run offset_x2, sampler, follower pair and delay cell extracted, other cells schematic). Before trim it is 6.9 to 17.4 mV, and the trim picks codes 8 and 11. After trim the offset is -0.55 to 0.45 mV at 27 C, -2.7 to -1.9 mV at -40 C and 0.64 to 2.07 mV at 125 C, against the 10 mV limit (dashed). The offset row itself takes 20 samples at each temperature, and ``make curves OFFSET_RUN=folder`` redraws this curve from the values of a signoff run that holds them.
+
 Error model
 -----------
 

@@ -37,11 +37,9 @@ def bench_runs():
     return runs
 
 
-def simulate(runs_dir, run, rerun):
+def simulate(runs_dir, run):
     name, config, bench, corner, sweep = run
     out = runs_dir / name
-    if not rerun and list(out.glob(f"spec/{bench}/*/run.log")):
-        return name, 0
     command = ["signoff", "sim", config, bench, "--corner", corner, "-j", "1", "--out", str(out)]
     if sweep:
         command += ["--at", sweep]
@@ -330,8 +328,13 @@ def offset_plot(folder, path):
     axis.set_xticks([2 * index + 0.3 for index in range(len(temperatures))], [f"{temp:g} C" for temp in temperatures])
     axis.set_ylabel("offset at VIN 1.2 V (mV)")
     axis.legend(fontsize=7)
-    count = len(readings["offset"])
-    finish(figure, path, f"offset bench, {count} runs (mismatch samples by temperature) in {Path(folder).name}")
+    extracted = sorted({cell for cells in Path(folder).rglob("cells.spice")
+                        for cell in re.findall(r"^\* (\w+), extracted", cells.read_text(), re.M)})
+    netlist = (", ".join(cell.replace("_", " ") for cell in extracted) + " extracted, other cells schematic"
+               if extracted else "schematic")
+    samples = len(readings["offset"]) // max(1, len(temperatures))
+    finish(figure, path, f"offset bench at tt, {samples} mismatch samples at each temperature, run {Path(folder).name}; "
+                         f"{netlist}")
 
 
 def temperature(where):
@@ -394,7 +397,6 @@ def main():
     parser.add_argument("--offset", default="build/signoff/segtrace", help="a signoff run that holds the offset rows")
     parser.add_argument("--doc", default="doc")
     parser.add_argument("--plot-only", action="store_true", help="plot from the runs already there")
-    parser.add_argument("--rerun", action="store_true", help="simulate again where a run is already there")
     parser.add_argument("--layouts", action="store_true", help="only draw the layouts, under KLayout's Python")
     arguments = parser.parse_args()
     doc = Path(arguments.doc)
@@ -406,7 +408,7 @@ def main():
     runs_dir = Path(arguments.runs)
     if not arguments.plot_only:
         with ThreadPoolExecutor(max_workers=2) as pool:
-            failed = [name for name, code in pool.map(lambda run: simulate(runs_dir, run, arguments.rerun), bench_runs())
+            failed = [name for name, code in pool.map(lambda run: simulate(runs_dir, run), bench_runs())
                       if code]
         if failed:
             sys.exit(f"runs failed: {', '.join(failed)}")
