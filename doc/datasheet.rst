@@ -86,7 +86,7 @@ Delay
 
 .. image:: delay_curves.png
 
-The delay from the TRIG edge to the fall of the switch gate rises with VANALOG at both VPLAGE settings, slowly near 0 V and faster towards the top. At the capture VPLAGE of 1.6 V it runs from 9.28 ns at 0 V to 27.5 ns at VDDA - 0.9 V, and at the coarse VPLAGE of 1.2 V it reaches 40.0 ns at 1.7 V (delay bench at tt, one trigger a point, run delay_tt, delay cell and sampler extracted, other cells schematic). A second trigger at the last point repeats the first within 0.7 ps.
+The delay from the TRIG edge to the fall of the switch gate rises with VANALOG at both VPLAGE settings, slowly near 0 V and faster towards the top. At the capture VPLAGE of 1.6 V it runs from 9.28 ns at 0 V to 27.5 ns at VDDA - 0.9 V, and at the coarse VPLAGE of 1.2 V it passes 40 ns between 1.7 and 1.8 V, where the deck stops (delay bench at tt, one trigger a point, run delay_tt, delay cell and sampler extracted, other cells schematic). A second trigger at the last point repeats the first within 0.7 ps.
 
 Trim
 ----
@@ -188,7 +188,7 @@ The reconstructed amplitude depends on the input's frequency through the track p
 
 .. image:: equivalent_time_response.png
 
-The lines are the model's ratio from 50 to 500 MHz with each corner's pull_k and follower_ps from the same run and the track pole at VIN 1.2 V from the track bench (runs track_*), sampled like the deck at eight phases 45 degrees apart. The 42.5 MHz tone reads about 1.5% low at every corner, where the model reads within 0.03%. At that frequency the pull and the track pole are both under 0.1%, so the loss comes from the input's coupling into the held node during the 48 ns hold, which differs between tones with the input's phase at the read. The model does not hold that coupling, so it reads 1.4 to 1.6% above the transistors at 202.5 MHz and 1.3 to 2.0% above them at 502.5 MHz.
+The lines are the model's ratio from 50 to 500 MHz with each corner's pull_k and follower_ps from the same run and the track pole at VIN 1.2 V from the track bench (runs track_*), sampled like the deck at eight phases 45 degrees apart. The 42.5 MHz tone reads about 1.5% low at every corner, where the model reads within 0.03%. At that frequency the pull and the track pole are both under 0.1%, so the loss comes from the input's coupling into the held node during the 48 ns hold, which differs between tones with the input's phase at the read. The model does not hold that coupling, so it reads 1.1 to 1.4% above the transistors at 202.5 MHz and 1.3 to 2.0% above them at 502.5 MHz.
 
 Transfer error
 --------------
@@ -292,6 +292,8 @@ Results
 -------
 
 The table of results, with the run that made each figure, is kept in the README, so that it is written once. The figures there hold at tt, ss_cold and ff_hot unless a row says otherwise.
+
+The curves are drawn by ``make curves``, which runs their benches outside CI, two at a time, into build/signoff/curves and then plots them. The aperture curve takes the run of ``make datasheet-runs``, and the offset curve takes the values of a signoff run that holds the offset rows. Each picture names its runs and its netlist in a line below the plot.
 
 Plots
 -----
