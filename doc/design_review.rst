@@ -157,6 +157,11 @@ The landed design was read as netlists, benches and code, and run at every corne
      - serious
      - Benches that build no table simulate the probe without the ring, trim levels use only the triggers their reading needs, the start-up tail runs with TRIG stopped, and the model's decks run beside the capture transient.
      - .ci/run prints its wall and CPU time (997 s and 118.5 CPU-minutes on commit eb854bf), recorded with the ledger in the README
+   * - 29
+     - level_down drove RING_CLK about 0.16 to 0.18 V beyond VDDD and VSSD into 10 fF at 250 MHz at every corner, and no bench held its output.
+     - minor
+     - The output pulls up through an NMOS gated by the VDDA-level input, which clamps it to VDDD, and down through an NMOS on the first inverter's output, so it no longer floats while hv thresholds leave both devices of an inverter on VDDD off.
+     - level_down bench, project rows level_overshoot (50 mV) and level_settle (500 ps) at every corner (2.4 to 3.2 mV and 132 to 190 ps, runs ld2_*, schematic); the ring decks of the coarse table count the ring through it
    * - 35
      - A model gain from a DC deck with the switches held on misses the pedestal's slope, and a latency deck fired once from idle sees the first, late pulse.
      - serious

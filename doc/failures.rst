@@ -190,3 +190,7 @@ The plan put the network at 10 kohm at its lowest corner, but with the 40 um fol
 Table entries over the resized cell's knee
 ------------------------------------------
 With the resized delay cell the survey from 0.6 to 2.0 V reached 20.83 ns at tt, exactly the 12.5 ns that the span needs, so the capture stopped (run capn_tt). With the survey taken to 2.1 V, the top of VANALOG at 3.0 V, four entries spread evenly in delay left the sampling instants 78 ps from their table times at tt (timing_error_ps, run capn_tt), while ss_cold gave 33 ps (run capn_ss_cold). The path's slope rises from 6.9 to 9.6 ns/V over the first 0.6 V of the span at tt and then falls slowly, and the cubic through four even entries misses that bend. Offline, on that run's own path delays, even entries gave 74 ps and entries at 0, 0.1, 0.7 and 1 of the span gave 18 ps at tt and 10 ps at ss_cold, so the table now places its second entry close to the first at no extra ring time.
+
+Overshoot of level_down
+-----------------------
+The first level_down, two hv inverters on VDDD, drove RING_CLK 181, 160 and 174 mV beyond its rails at tt, ss_cold and ff_hot when the ring's tap switched at 250 MHz into 10 fF (level_down deck, runs ld0_*, schematic). With hv thresholds at a 1.2 V supply the output inverter has a band of its input, about 0.4 to 0.9 V at tt, in which neither device conducts, and the gate-drain capacitance of its 8 um PMOS coupled the input's swing onto the floating output there. The output now pulls up through a 1 um NMOS whose gate is the VDDA-level input, so it sits in triode at VDDD and clamps the output there, and pulls down through the 2 um NMOS on the first inverter's output. This first sizing gives 2.4 to 3.2 mV beyond the rails, settling within 50 mV in 132 to 190 ps, and a delay of 0.35 to 0.66 ns where the old cell took 0.52 to 1.04 ns (runs ld2_*).
