@@ -75,7 +75,7 @@ Operation
 
 A rising TRIG edge sets the trigger latch through a one-shot, so a TRIG pulse of any width gives exactly one sample. The delay cell stretches the latched edge by d(VANALOG, VPLAGE), sample_pulse opens both samplers for about 2.1 ns, and the falling edge of that pulse is the sampling instant. The latch is cleared by a level from sample_pulse, so a latch that powers up set is cleared without a TRIG edge.
 
-VOUT holds the sample until the next acquisition pulse and is read 1 ns before that pulse opens, which leaves about 47 ns of settling at every delay. A capture uses one discarded lead-in trigger, then 32 samples, then one more trigger to read the last. The acquisition pulse and the sampling instant are steady from the first trigger after an idle spell (first_shift_ps within 0.4 ps at every corner, latency deck). VANALOG must settle before each trigger. At long coarse delays it can only move a few nanoseconds ahead of the trigger, so two triggers are spent on each setting and the second is read.
+VOUT holds the sample until the next acquisition pulse and is read 1 ns before that pulse opens, which leaves about 47 ns of settling at every delay. A capture uses one discarded lead-in trigger, then 32 samples, then one more trigger to read the last. The acquisition pulse and the sampling instant are steady from the first trigger after an idle spell (first_shift_ps within 0.4 ps at every corner, latency deck). VANALOG must settle before each trigger. At long coarse delays it can only move a few nanoseconds ahead of the trigger, so two triggers are spent on each setting and the second is read. Read this way at the last four entries of the coarse table (VPLAGE 1.2 V), the 100 MHz tone is recovered within 1.40, 2.36 and 2.77% of its pk-pk at tt, ss_cold and ff_hot (coarse bench, runs co2_tt, co2_ss_cold and co3_ff_hot, drawn cells extracted).
 
 The delay table is built with TRIG stopped and RING_EN high. The counter samples the ring's gate on both REFCLK edges and counts half REFCLK cycles over 2^(PERIODS+3) ring periods, so the stage delay is COUNT x 5 ns / 2^(PERIODS+3) / 6. PERIODS = 3 gives 13 ps a count and PERIODS = 0 gives 0.10 ns. The two edges halve the counting error of one reading without more ring periods, which the table's simulation cost could not afford. START must stay low for at least three ring periods before it rises again, because the ring domain samples it on ring edges. The table ends at the first VANALOG whose ring-derived delay exceeds the trigger period less 10 ns.
 

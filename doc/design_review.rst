@@ -162,6 +162,11 @@ The landed design was read as netlists, benches and code, and run at every corne
      - minor
      - The output pulls up through an NMOS gated by the VDDA-level input, which clamps it to VDDD, and down through an NMOS on the first inverter's output, so it no longer floats while hv thresholds leave both devices of an inverter on VDDD off.
      - level_down bench, project rows level_overshoot (50 mV) and level_settle (500 ps) at every corner (2.4 to 3.2 mV and 132 to 190 ps, runs ld2_*, schematic); the ring decks of the coarse table count the ring through it
+   * - 30
+     - The coarse row ran at tt only, with a pending reason of twenty CPU-minutes a corner, while the whole coarse run took 6 minutes of wall time at tt.
+     - minor
+     - The coarse row runs at every corner. Its seven ring decks at PERIODS 0 and the ten-trigger transient took 6.6, 7.9 and 5.8 CPU-minutes at tt, ss_cold and ff_hot, within the plan's 10.
+     - coarse bench, project row coarse_error (1.40, 2.36 and 2.77% at tt, ss_cold and ff_hot, runs co2_tt, co2_ss_cold and co3_ff_hot, sampler, follower pair and delay cell extracted)
    * - 35
      - A model gain from a DC deck with the switches held on misses the pedestal's slope, and a latency deck fired once from idle sees the first, late pulse.
      - serious
