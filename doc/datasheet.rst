@@ -81,7 +81,7 @@ The delay table is built with TRIG stopped and RING_EN high. The counter samples
 
 The delay cell discharges a 16 um square cap_cmim ramp from VDDA through the series PMOS (8 by 0.5 um, gate VANALOG) and the parallel NMOS (16 by 26 um, gate VPLAGE) until a PMOS sense with a long bleed trips, and two inverters restore the edge. The parallel NMOS sets the slope over the capture span, so it is sized for matching, with its source on VSSA. Two series switches steer its current onto the ramp from the firing edge to the trip, and a PMOS holds its drain at VDDA in between, so it stays saturated and its gate charge does not swing with each edge. A dummy of the series PMOS keeps the charge that VANALOG sees the same at both edges. The ring's last stage drives a NAND tap, so RING_CLK idles low. Near the bottom of VANALOG the ramp reaches the trip while the series PMOS still conducts, so the delay rises slowly there, and a capture table therefore starts at VANALOG 0.6 V. A survey at PERIODS = 0 (0.6 V, VDDA - 0.9 V and midway) gives the rough curve, and four entries at PERIODS = 3 are then placed at 0, 0.1, 0.7 and 1 of the delay from 0.6 V to 12.5 ns past it, the second close to the first where the curve bends. The capture's 32 steps are spread evenly in delay over the first 12 ns of that table.
 
-level_down brings the ring's tap to VDDD for the counter. Its first inverter runs on VDDD with the VDDA-level tap on its gates, and RING_CLK is pulled down by an NMOS on that inverter's output and up by an NMOS whose gate is the tap itself. While the tap is high the pull-up sits in triode at VDDD and clamps RING_CLK there, where an output inverter of hv devices on VDDD would float over part of its input swing. Driven from the tap at 250 MHz into 10 fF, RING_CLK goes at most 2.4 to 3.2 mV beyond its rails and stays within 50 mV of them from 132 to 190 ps after each crossing, with 0.35 to 0.66 ns of delay (level_down deck, runs ld2_tt, ld2_ss_cold and ld2_ff_hot, schematic).
+level_down brings the ring's tap to VDDD for the counter. Its first inverter runs on VDDD with the VDDA-level tap on its gates, and RING_CLK is pulled down by an NMOS on that inverter's output and up by an NMOS whose gate is the tap itself. While the tap is high the pull-up sits in triode at VDDD and clamps RING_CLK there, where an output inverter of hv devices on VDDD would float over part of its input swing. Driven from the tap at 250 MHz into 10 fF, RING_CLK goes at most 2.4 to 3.2 mV beyond its rails and stays within 50 mV of them from 132 to 190 ps after each crossing, with 0.35 to 0.66 ns of delay (level_down deck, runs ld2_tt, ld2_ss_cold and ld2_ff_hot, schematic). Run once outside CI at skewed and crossed corners (sf and fs processes, VDDA 3.0 or 3.6 V against VDDD 1.08 or 1.32 V, -40 and 125 C), it stays within 5.9 mV of its rails and settles in 318 ps or less (scratch runs lx_*, schematic).
 
 Trim
 ----
