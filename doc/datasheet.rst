@@ -127,6 +127,27 @@ The sampling instant is the table's delay at each VANALOG plus a path latency me
 
 The transistor capture and the model's render are both reconstructed with the same 27 C trim line, so offset drift and gain error show in both.
 
+Linearity
+---------
+
+The linearity deck steps VIN from 0.3 to 1.4 V in twelve DC levels of four triggers each and fits a line through the last reading of each level. The followers' current sources also feed the difference network, so the replica follower carries least at VIN 0.3 V and the main follower least at 1.4 V. The extracted follower pair's devices are renumbered, so the deck reads each follower's current from a copy of the follower device held at the extracted follower's gate, source and drain voltages. On the schematic that copy agrees with the follower itself within 0.03 uA at every level (run lin2_tt). The table is from the linearity bench with the sampler and follower pair extracted (runs lin3_tt, lin3_ss_cold and lin3_ff_hot), and the smallest current is the replica's at VIN 0.3 V at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Deviation from the line (mV)
+     - Smallest follower current (uA)
+   * - tt
+     - 5.40
+     - 182.8
+   * - ss_cold
+     - 4.66
+     - 172.1
+   * - ff_hot
+     - 2.97
+     - 192.7
+
 Equivalent-time response
 ------------------------
 
