@@ -75,7 +75,7 @@ Operation
 
 A rising TRIG edge sets the trigger latch through a one-shot, so a TRIG pulse of any width gives exactly one sample. The delay cell stretches the latched edge by d(VANALOG, VPLAGE), sample_pulse opens both samplers for about 2.1 ns, and the falling edge of that pulse is the sampling instant. The latch is cleared by a level from sample_pulse, so a latch that powers up set is cleared without a TRIG edge.
 
-VOUT holds the sample until the next acquisition pulse and is read 1 ns before that pulse opens, which leaves about 47 ns of settling at every delay. A capture uses one discarded lead-in trigger, then 32 samples, then one more trigger to read the last. The acquisition pulse and the sampling instant are steady from the first trigger after an idle spell (first_shift_ps within 0.4 ps at every corner, latency deck). VANALOG must settle before each trigger. At long coarse delays it can only move a few nanoseconds ahead of the trigger, so two triggers are spent on each setting and the second is read.
+VOUT holds the sample until the next acquisition pulse and is read 1 ns before that pulse opens, which leaves about 47 ns of settling at every delay. A capture uses one discarded lead-in trigger, then 32 samples, then one more trigger to read the last. The acquisition pulse and the sampling instant are steady from the first trigger after an idle spell (first_shift_ps within 0.4 ps at every corner, latency deck). VANALOG must settle before each trigger. At long coarse delays it can only move a few nanoseconds ahead of the trigger, so two triggers are spent on each setting and the second is read. Read this way at the last four entries of the coarse table (VPLAGE 1.2 V), the 100 MHz tone is recovered within 1.40, 2.36 and 2.77% of its pk-pk at tt, ss_cold and ff_hot (coarse bench, runs co2_tt, co2_ss_cold and co3_ff_hot, drawn cells extracted).
 
 The delay table is built with TRIG stopped and RING_EN high. The counter samples the ring's gate on both REFCLK edges and counts half REFCLK cycles over 2^(PERIODS+3) ring periods, so the stage delay is COUNT x 5 ns / 2^(PERIODS+3) / 6. PERIODS = 3 gives 13 ps a count and PERIODS = 0 gives 0.10 ns. The two edges halve the counting error of one reading without more ring periods, which the table's simulation cost could not afford. START must stay low for at least three ring periods before it rises again, because the ring domain samples it on ring edges. The table ends at the first VANALOG whose ring-derived delay exceeds the trigger period less 10 ns.
 
@@ -87,6 +87,8 @@ Delay
 .. image:: delay_curves.png
 
 The delay from the TRIG edge to the fall of the switch gate rises with VANALOG at both VPLAGE settings, slowly near 0 V and faster towards the top. At the capture VPLAGE of 1.6 V it runs from 9.28 ns at 0 V to 27.5 ns at VDDA - 0.9 V, and at the coarse VPLAGE of 1.2 V it passes 40 ns between 1.7 and 1.8 V, where the deck stops (delay bench at tt, one trigger a point, run delay_tt, delay cell and sampler extracted, other cells schematic). A second trigger at the last point repeats the first within 0.7 ps.
+
+level_down brings the ring's tap to VDDD for the counter. Its first inverter runs on VDDD with the VDDA-level tap on its gates, and RING_CLK is pulled down by an NMOS on that inverter's output and up by an NMOS whose gate is the tap itself. While the tap is high the pull-up sits in triode at VDDD and clamps RING_CLK there, where an output inverter of hv devices on VDDD would float over part of its input swing. Driven from the tap at 250 MHz into 10 fF, RING_CLK goes at most 2.4 to 3.2 mV beyond its rails and stays within 50 mV of them from 132 to 190 ps after each crossing, with 0.35 to 0.66 ns of delay (level_down deck, runs ld2_tt, ld2_ss_cold and ld2_ff_hot, schematic). Run once outside CI at skewed and crossed corners (sf and fs processes, VDDA 3.0 or 3.6 V against VDDD 1.08 or 1.32 V, -40 and 125 C), it stays within 5.9 mV of its rails and settles in 318 ps or less (scratch runs lx_*, schematic).
 
 Trim
 ----
@@ -152,6 +154,27 @@ Aperture
 .. image:: aperture.png
 
 The effective sampling instant is the moment at which the input equalled the held value less its DC pedestal, found on the capture's 100 MHz tone crossing each level rising and falling at the first kept trigger (aperture bench of ``make datasheet-runs``, the full deck with three levels and 1 ps steps at 1.2 V, run aperture at tt, sampler, follower pair and delay cell extracted, other cells schematic). It lies 7.5 to 8.6 ps before the gate's fall through half the supply at VIN 0.3 V and 23.9 to 24.3 ps before it at 1.4 V, because the switch turns off earlier as its overdrive falls. The rising and falling crossings agree within 1.2 ps at every level. With time steps of 1 ps the 1.2 V instant against the gate fall changes by 0.1 ps (-18.87 against -18.77 ps), although both move 6.0 ps later against the trigger (step_shift_ps). The main sampler's own pedestal runs from -138 mV at 0.3 V to -67 mV at 1.4 V, and the replica at VREF cancels the part at 1.2 V.
+
+Linearity
+---------
+
+The linearity deck steps VIN from 0.3 to 1.4 V in twelve DC levels of four triggers each and fits a line through the last reading of each level. The followers' current sources also feed the difference network, so the replica follower carries least at VIN 0.3 V and the main follower least at 1.4 V. The extracted follower pair's devices are renumbered, so the deck reads each follower's current from a copy of the follower device held at the extracted follower's gate, source and drain voltages. On the schematic that copy agrees with the follower itself within 0.03 uA at every level (run lin2_tt). The table is from the linearity bench with the sampler and follower pair extracted (runs lin3_tt, lin3_ss_cold and lin3_ff_hot), and the smallest current is the replica's at VIN 0.3 V at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Deviation from the line (mV)
+     - Smallest follower current (uA)
+   * - tt
+     - 5.40
+     - 182.8
+   * - ss_cold
+     - 4.66
+     - 172.1
+   * - ff_hot
+     - 2.97
+     - 192.7
 
 Equivalent-time response
 ------------------------
