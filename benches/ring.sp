@@ -67,7 +67,9 @@ abridge_out [count15_d count14_d count13_d count12_d count11_d count10_d count9_
 * trapezoidal steps of at most 150 ps shorten every period by a fixed 50 ps or so against a
 * 60 ps ceiling, the same at 60 and 105 ns, so the table moves by a constant that the capture
 * removes, at about 30% less cost
-.option method=trap
+* reltol 1e-3 lengthens the period by 78 ps at 50 ns and 76 ps at 144 ns (tt, 16 periods,
+* against 1e-4), again a constant, for a third less CPU
+.option method=trap reltol=1e-3
 
 .control
 * keep the default truncation tolerance, which the bridges would cut to 1 and

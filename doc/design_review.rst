@@ -130,8 +130,8 @@ The landed design was read as netlists, benches and code, and run at every corne
    * - 20
      - The sampling instants left their table times by up to 86 ps at tt and 220 ps at ff_hot after one constant, because the first pulses after an idle spell came late and the five-entry table missed the bend of the delay curve.
      - serious
-     - The pbias diode runs at eight times the reference current, so the follower pair's kick on pbias no longer slows the pulse timer over the first triggers. The capture span starts at VANALOG 0.6 V, above the knee of the delay curve at every corner, and a survey at PERIODS 0 places four table entries evenly over it. The ring stages carry the path's estimated wire loads. The capture prints timing_error_ps, a project row of 50 ps at every corner.
-     - capture bench timing_error_ps (18.7, 31.4 and 8.8 ps at tt, ss_cold and ff_hot, single capture runs cap3_*, drawn cells extracted); latency deck first_shift_ps (0.03 to 0.27 ps in the same runs)
+     - The pbias diode runs at eight times the reference current, so the follower pair's kick on pbias no longer slows the pulse timer over the first triggers. A survey at PERIODS 0 at five points finds the knee of the delay curve, and the capture span starts above it (VANALOG 0.6 V at ss_cold, 0.92 V at tt and 1.2 V at ff_hot), with five table entries at 0, 0.1, 0.4, 0.7 and 1 of the span. The ring stages carry the path's estimated wire loads. The capture prints timing_error_ps, a project row of 50 ps at every corner.
+     - capture bench timing_error_ps (26.6, 26.9 and 18.9 ps at tt, ss_cold and ff_hot, and 12.1, 17.2 and 10.3 ps on the 200 MHz capture, single capture runs c5_*, drawn cells extracted); latency deck first_shift_ps (0.16 to 0.52 ps in the same runs)
    * - 21
      - The stability deck broke the loop at the opamp gate, which dropped the input pair's load and read 5 to 6 degrees high.
      - serious
@@ -175,7 +175,7 @@ The landed design was read as netlists, benches and code, and run at every corne
    * - 31
      - The table's budget allowed a slope 2% off the path, and a count at PERIODS 3 is 26 ps of stage delay.
      - serious
-     - The first kept instant is steady (finding 20), interpolation stays within about 12 ps over the span above the knee (offline check of four evenly placed entries against path sweeps in 0.1 V steps at each corner), and the timing row holds the whole. A table at PERIODS 4 would cost about 15 CPU-minutes more a corner than CI can afford, so the counter samples its gate on both REFCLK edges and counts half cycles, which gives 13 ps a count at PERIODS 3 over the same ring periods.
+     - The first kept instant is steady (finding 20), interpolation stays within about 18 ps over the span above the knee (offline check of five entries against path sweeps in 50 mV steps at each corner, runs ps_*), and the timing row holds the whole. A table at PERIODS 4 would cost about 15 CPU-minutes more a corner than CI can afford, so the counter samples its gate on both REFCLK edges and counts half cycles, which gives 13 ps a count at PERIODS 3 over the same ring periods.
      - capture bench timing_error_ps; counter bench cases with odd counts of half cycles, which a counter of whole cycles cannot give
    * - 25, 33
      - The main and replica pedestals differed by 9.8 mV at tt with the top-level loads, because VREF also feeds the network and the trim loop, while the match was to be judged at 0.3 and 1.4 V, where the main pedestal follows the switch overdrive.
@@ -201,7 +201,7 @@ The landed design was read as netlists, benches and code, and run at every corne
      - The follower pulled its hold node by 0.32 of its late change, so a 240 MHz tone read 2.6% high and the model did not follow, and a flatness figure taken against DC or fitted from amplitudes could not see or separate the pull.
      - serious
      - The followers are halved to 40 um, so k falls to about 0.12 with the follower's pole near 200 ps. The flatness deck compares tones of n + 1/8 periods a trigger, each after a lead-in, against a 2.5 MHz tone (project rows amplitude_flatness, 0.97 to 1.03), and takes k and the pole from two input steps before the gate falls. The model carries held = v + k (v - v_f), and a 200 MHz capture at tt is held to 2 mV (project row model_margin_200).
-     - flatness bench (0.985 to 1.022 at every corner, runs fl_*, sampler and follower pair extracted); capture_200 bench (1.24 mV at tt, run c200_tt, landed probe head); pytest cases for k and its doubling
+     - flatness bench (0.985 to 1.022 at every corner, runs fl_*, sampler and follower pair extracted); the capture's second, 200 MHz capture over the first 5 ns of its table (1.30 mV at tt, 1.05 and 1.18 mV at ss_cold and ff_hot, runs c5_*); pytest cases for k and its doubling
    * - 42
      - CI was timed with two other simulations running, which added about half to its CPU time, and was held to 150 CPU-minutes while the plan's ledger is 180.
      - moderate

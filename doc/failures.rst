@@ -194,3 +194,11 @@ With the resized delay cell the survey from 0.6 to 2.0 V reached 20.83 ns at tt,
 Overshoot of level_down
 -----------------------
 The first level_down, two hv inverters on VDDD, drove RING_CLK 181, 160 and 174 mV beyond its rails at tt, ss_cold and ff_hot when the ring's tap switched at 250 MHz into 10 fF (level_down deck, runs ld0_*, schematic). With hv thresholds at a 1.2 V supply the output inverter has a band of its input, about 0.4 to 0.9 V at tt, in which neither device conducts, and the gate-drain capacitance of its 8 um PMOS coupled the input's swing onto the floating output there. The output now pulls up through a 1 um NMOS whose gate is the VDDA-level input, so it sits in triode at VDDD and clamps the output there, and pulls down through the 2 um NMOS on the first inverter's output. This first sizing gives 2.4 to 3.2 mV beyond the rails, settling within 50 mV in 132 to 190 ps, and a delay of 0.35 to 0.66 ns where the old cell took 0.52 to 1.04 ns (runs ld2_*).
+
+Table entries over the knee at ff_hot
+-------------------------------------
+The entries at 0, 0.1, 0.7 and 1 of the span, placed for the bend at tt, left the sampling instants 186.6 ps from their table times at ff_hot (timing_error_ps, CI run of cce9b1d), with model_diff_mv 7.85 mV. A path sweep at VPLAGE 1.6 V in 50 mV steps (scratch deck, runs ps_*, schematic trigger path with the drawn cells extracted) showed why: at ff_hot the slope rises from 3.0 ns/V at 0.6 V to 9.3 ns/V at 1.8 V, while at ss_cold it is steepest at 0.6 V (10.6 ns/V) and at tt it rises only from 6.8 to 9.6 ns/V. Offline on those sweeps, no placement of four or five entries from 0.6 V held every corner under 35 ps, and smoother interpolants did no better. The survey now has five points, and the span starts at the first of them whose next step is at least 0.9 of the steepest, or as high as the span still fits, so it stays at 0.6 V at ss_cold and moves to 1.2 V at ff_hot, where the same four entries gave 24.6 ps and 1.44 mV (capture run cap_ff_hot).
+
+The 200 MHz capture on the capture's own table
+----------------------------------------------
+The 200 MHz capture had its own survey, table and model decks, about as much CPU as a whole capture. Run instead over the first 5 ns of the 100 MHz capture's table, in the same command, it gave a model difference of 2.15 mV at tt against 2 mV, with its sampling instants 22.3 ps from their table times (capture run cm_tt), where its own table had given 1.59 mV and 15.3 ps (run capture_200_tt). The first 5 ns fell across the long stretch between the entries at 0.1 and 0.7 of the span. Offline on the path sweeps, an entry at 0.4 brings that stretch to about 4 ps at tt and 10 ps at ff_hot and leaves the whole span at 15 to 18 ps, for one more ring deck a corner. With that entry the capture gave 26.6, 26.9 and 18.9 ps at tt, ss_cold and ff_hot and model differences of 1.21 to 1.42 mV, and the 200 MHz capture 12.1, 17.2 and 10.3 ps and 1.05 to 1.30 mV (runs c5_*, drawn cells extracted).

@@ -10,7 +10,7 @@ import numpy as np
 
 from segtrace.model import ProbeModel, tone
 from segtrace.reconstruct import capture_steps, reconstruct
-from segtrace.trim import entries_over_span
+from segtrace.trim import entries_over_span, span_start_ns
 from .bench import (
     FIRST_TRIGGER_NS, TRIGGER_PERIOD_NS, VREF, bench_deck, macro_body, measure, ring_table,
     set_temperature, timing_error_ps, tone_on, transient, trim_at_27,
@@ -21,19 +21,25 @@ CAPTURE_VPLAGE = 1.6
 STEPS = 32
 LEAD_INS = 1
 
-# a survey of eight ring periods an entry spreads the table's entries over the span, from
-# 0.6 V to the top of VANALOG at the run's supply, since the delay curve is flattest at ff_hot
+# a survey of eight ring periods an entry, from 0.6 V to the top of VANALOG at the run's supply,
+# places the span and spreads the table's entries over it; five points find the knee at the foot
+# of the delay curve, which at ff_hot bends from 3 to 9 ns/V below about 1.2 V
 SURVEY_START = 0.6
 VANALOG_HEADROOM = 0.9
+SURVEY_POINTS = 5
 SURVEY_PERIODS = 0
-# the delay curve bends at the start of the span, so a second entry sits close to the first and
-# fixes the interpolation's slope there: evenly spread entries left the instants 74 ps from their
-# table times at tt, these about 18 ps (offline, on the path delays of a tt capture)
-TABLE_PLACES = (0.0, 0.1, 0.7, 1.0)
+# the curve still bends at the start of the span at tt, so a second entry sits close to the first
+# and fixes the interpolation's slope there; evenly spread entries left the instants 74 ps from
+# their table times at tt, these about 18 ps (offline, on the path delays of a tt capture), and
+# the entry at 0.4 holds the 200 MHz capture's first 5 ns to about 5 ps where 22 ps were seen
+TABLE_PLACES = (0.0, 0.1, 0.4, 0.7, 1.0)
 TABLE_PERIODS = 3
 TONE_PHASE_DEG = 0.0
 # the aperture deck's tone, at which the model's sampling instant is measured
 APERTURE_HZ = 100e6
+# the follower's pull matters most at higher tones, so a second capture of a 200 MHz tone, ten
+# periods a trigger, spans one period on the first 5 ns of the same table
+SECOND_TONE_MHZ = 200.0
 
 
 def run_capture(session, steps, tone_hz):
@@ -104,39 +110,64 @@ def extracted_cells(netlist):
     return re.findall(r"(?m)^\* (\w+), extracted by Magic", netlist.read_text())
 
 
+def capture_at(corner, name, kept, code, tone_hz):
+    """A capture on its own ngspice process at the 27 C code from the first one."""
+    steps = np.concatenate([[kept[0]] * LEAD_INS, kept, [kept[-1]]])
+    with Session(corner, name, "segtrace capture", macro_body(corner, steps, CAPTURE_VPLAGE, code=code)) as session:
+        session.command("save v(vout) v(xdut.xprobe.phi)")
+        set_temperature(session, corner.temp)
+        return run_capture(session, steps, tone_hz)
+
+
+def judged(vout, sample_delay_s, kept, table, line, model, tone_hz):
+    """Reconstruction of the transistors and of the model on the same table and 27 C line."""
+    result = reconstruct(vout, kept, table, line, frequency=tone_hz)
+    waveform = tone(frequency=tone_hz, phase=math.radians(TONE_PHASE_DEG))
+    modelled = reconstruct(model.render(waveform, kept), kept, table, line, frequency=tone_hz)
+    return {
+        "result": result, "modelled": modelled,
+        "model_diff_mv": 1e3 * float(np.sqrt(np.mean((modelled.vin - result.vin) ** 2))),
+        "span_ns": 1e9 * float(sample_delay_s[-1] - sample_delay_s[0]),
+        "timing_ps": timing_error_ps(1e9 * sample_delay_s, result.time_ns),
+    }
+
+
 def main():
     options = argparse.ArgumentParser(description="capture a tone at the run's corner")
     options.add_argument("--tone-mhz", type=float, default=100.0)
     options.add_argument("--span-ns", type=float, default=12.0)
+    options.add_argument("--second-tone-mhz", type=float, default=SECOND_TONE_MHZ,
+                         help="a second capture over one period of this tone on the same table, 0 for none")
     options = options.parse_args()
     tone_hz = options.tone_mhz * 1e6
+    second_hz = options.second_tone_mhz * 1e6
 
     corner = Corner()
-    survey_vanalog = np.linspace(SURVEY_START, corner.vdd - VANALOG_HEADROOM, 3)
+    survey_vanalog = np.linspace(SURVEY_START, corner.vdd - VANALOG_HEADROOM, SURVEY_POINTS)
     _, survey = ring_table(corner, CAPTURE_VPLAGE, survey_vanalog, SURVEY_PERIODS, name="survey")
-    entries = entries_over_span(survey, options.span_ns, TABLE_PLACES)
+    start_ns = span_start_ns(survey, options.span_ns)
+    entries = entries_over_span(survey, options.span_ns, TABLE_PLACES, start_ns=start_ns)
     _, table = ring_table(corner, CAPTURE_VPLAGE, entries, TABLE_PERIODS)
     kept = capture_steps(table, STEPS, span_ns=options.span_ns)
     steps = np.concatenate([[kept[0]] * LEAD_INS, kept, [kept[-1]]])
+    kept_second = capture_steps(table, STEPS, span_ns=1e9 / second_hz) if second_hz else None
 
-    with ThreadPoolExecutor(max_workers=1) as pool:
+    with ThreadPoolExecutor(max_workers=2) as pool:
         with Session(corner, "capture", "segtrace capture", macro_body(corner, steps, CAPTURE_VPLAGE)) as session:
             session.command("save v(vout) v(xdut.xprobe.phi)")
             code, untrimmed, line = trim_at_27(session, corner.vdd)
             model_run = pool.submit(block_model, corner, code, table, kept[0])
+            second_run = (pool.submit(capture_at, corner, "capture_second", kept_second, code, second_hz)
+                          if second_hz else None)
             set_temperature(session, corner.temp)
             vout, sample_delay_s = run_capture(session, steps, tone_hz)
         first_shift_ps, aperture_ps, model = model_run.result()
+        second = second_run.result() if second_run else None
 
-    result = reconstruct(vout, kept, table, line, frequency=tone_hz)
-    waveform = tone(frequency=tone_hz, phase=math.radians(TONE_PHASE_DEG))
-    modelled = reconstruct(model.render(waveform, kept), kept, table, line, frequency=tone_hz)
-    model_diff_mv = 1e3 * float(np.sqrt(np.mean((modelled.vin - result.vin) ** 2)))
-    span_ns = 1e9 * float(sample_delay_s[-1] - sample_delay_s[0])
-    timing_ps = timing_error_ps(1e9 * sample_delay_s, result.time_ns)
+    first = judged(vout, sample_delay_s, kept, table, line, model, tone_hz)
+    result, modelled = first["result"], first["modelled"]
     extracted = extracted_cells(corner.netlist)
-
-    (corner.folder / "capture.json").write_text(json.dumps({
+    record = {
         "corner": corner.name, "temp": corner.temp, "tone_hz": tone_hz, "code": code, "extracted": extracted,
         "gain": line.gain, "offset_v": line.offset, "untrimmed_offset_v": untrimmed.offset,
         "survey": {"vanalog": list(survey.vanalog), "delay_ns": list(survey.delay_ns)},
@@ -144,14 +175,23 @@ def main():
         "vanalog": list(kept), "vout": list(vout), "time_ns": list(result.time_ns), "vin": list(result.vin),
         "model_vin": list(modelled.vin), "fit": [result.fit.amplitude, result.fit.phase, result.fit.mean],
         "sample_delay_ns": list(sample_delay_s * 1e9), "model": model.to_dict(),
-    }, indent=1))
+    }
+    if second:
+        other = judged(*second, kept_second, table, line, model, second_hz)
+        record["second"] = {
+            "tone_hz": second_hz, "vanalog": list(kept_second), "vout": list(second[0]),
+            "time_ns": list(other["result"].time_ns), "vin": list(other["result"].vin),
+            "model_vin": list(other["modelled"].vin), "sample_delay_ns": list(second[1] * 1e9),
+        }
+    (corner.folder / "capture.json").write_text(json.dumps(record, indent=1))
+
     print(f"extracted: {', '.join(extracted) or 'none'}")
     print(f"trim_code = {code}")
     print(f"amplitude_ratio = {result.amplitude_ratio:.5f}")
     print(f"rms_error_pct = {result.rms_error_pct:.4f}")
-    print(f"span_ns = {span_ns:.4f}")
+    print(f"span_ns = {first['span_ns']:.4f}")
     print(f"table_span_ns = {result.span_ns:.4f}")
-    print(f"timing_error_ps = {timing_ps:.2f}")
+    print(f"timing_error_ps = {first['timing_ps']:.2f}")
     print(f"first_shift_ps = {first_shift_ps:.2f}")
     print(f"model_gain = {model.gain:.5f}")
     print(f"model_offset_mv = {1e3 * model.offset:.4f}")
@@ -159,7 +199,12 @@ def main():
     print(f"model_latency_ns = {model.path_ns - FIRST_TRIGGER_NS:.4f}")
     print(f"model_pull_k = {model.pull_k:.4f}")
     print(f"model_follower_ps = {1e12 * model.follower_s:.1f}")
-    print(f"model_diff_mv = {model_diff_mv:.4f}")
+    print(f"model_diff_mv = {first['model_diff_mv']:.4f}")
+    if second:
+        print(f"second_amplitude_ratio = {other['result'].amplitude_ratio:.5f}")
+        print(f"second_rms_error_pct = {other['result'].rms_error_pct:.4f}")
+        print(f"second_timing_error_ps = {other['timing_ps']:.2f}")
+        print(f"second_model_diff_mv = {other['model_diff_mv']:.4f}")
 
 
 if __name__ == "__main__":

@@ -188,13 +188,31 @@ def build_table(readings, vplage, stages, count_ns=5.0, period_ns=50.0, margin_n
     return DelayTable(float(vplage), np.array(vanalog), np.array(delay))
 
 
-def entries_over_span(survey, span_ns, places, margin_ns=0.5, resolution_v=1e-3):
+def span_start_ns(survey, span_ns, share=0.9, margin_ns=0.5, guard_ns=0.5):
+    """Delay at which the capture span starts, past the knee at the foot of the delay curve.
+
+    The span starts at the first survey entry whose step to the next is at least share of the
+    steepest, or as high as it still fits under the survey's last entry, whichever is lower. Where
+    the curve bends at its foot (fast and hot), four entries cannot follow it, and the span moves
+    up onto the straighter part; where it is steepest at its foot (slow and cold), it starts there."""
+    span_ns = _number(span_ns, "span")
+    slopes = np.diff(survey.delay_ns) / np.diff(survey.vanalog)
+    first = int(np.argmax(slopes >= share * slopes.max()))
+    latest = survey.delay_ns[-1] - span_ns - margin_ns - guard_ns
+    if latest < survey.delay_ns[0]:
+        raise TrimError(f"the survey reaches {survey.delay_ns[-1]:.2f} ns, short of "
+                        f"{survey.delay_ns[0] + span_ns + margin_ns + guard_ns:.2f} ns")
+    return float(min(survey.delay_ns[first], latest))
+
+
+def entries_over_span(survey, span_ns, places, margin_ns=0.5, resolution_v=1e-3, start_ns=None):
     """VANALOG of table entries over the capture span, placed in delay.
 
     places is a count of entries spread evenly in delay, or the fractions of the span, from 0 to
     1, at which to put them. The survey is a coarse table of the same VPLAGE (few ring periods an
-    entry); the entries start at its first VANALOG and end margin_ns past the span, so that a fine
-    table built on them still covers the span after the survey's counting error."""
+    entry); the entries start at start_ns (by default its first entry) and end margin_ns past the
+    span, so that a fine table built on them still covers the span after the survey's counting
+    error."""
     if np.ndim(places) == 0:
         if places < 2:
             raise TrimError(f"a table needs at least two entries, asked for {places}")
@@ -203,12 +221,15 @@ def entries_over_span(survey, span_ns, places, margin_ns=0.5, resolution_v=1e-3)
         fractions = np.asarray(places, dtype=float)
         if fractions.size < 2 or fractions[0] != 0 or fractions[-1] != 1 or np.any(np.diff(fractions) <= 0):
             raise TrimError(f"entry places must rise from 0 to 1, got {list(fractions)}")
-    start = survey.delay_ns[0]
+    start = survey.delay_ns[0] if start_ns is None else _number(start_ns, "span start")
+    if start < survey.delay_ns[0]:
+        raise TrimError(f"the span starts at {start:.2f} ns, before the survey's {survey.delay_ns[0]:.2f} ns")
     end = start + _number(span_ns, "span") + margin_ns
     if end > survey.delay_ns[-1]:
         raise TrimError(f"the survey reaches {survey.delay_ns[-1]:.2f} ns, short of {end:.2f} ns")
     vanalog = np.round(survey.vanalog_for(start + (end - start) * fractions) / resolution_v) * resolution_v
-    vanalog[0] = survey.vanalog[0]
+    if start_ns is None:
+        vanalog[0] = survey.vanalog[0]
     if np.any(np.diff(vanalog) <= 0):
         raise TrimError("table entries closer than the VANALOG resolution")
     return vanalog

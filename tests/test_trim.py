@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from segtrace.trim import (
-    TrimError, build_table, entries_over_span, fit_line, parse_reading, stage_delay_ns, trim_bits, trim_code,
+    TrimError, build_table, entries_over_span, fit_line, parse_reading, span_start_ns, stage_delay_ns, trim_bits,
+    trim_code,
 )
 
 VREF = 1.2
@@ -213,3 +214,41 @@ def test_entry_places_must_rise_from_zero_to_one():
     for places in ([0.0, 0.7, 0.1, 1.0], [0.1, 0.5, 1.0], [0.0, 0.5, 0.9], [0.0]):
         with pytest.raises(TrimError):
             entries_over_span(survey, 12.0, places)
+
+
+def knee(v):
+    """Shaped like the path delay at ff_hot: 3 ns/V at 0.6 V, rising towards 9.2 ns/V."""
+    return 10.0 + 9.2 * (v - 0.6) - 6.2 * 0.45 * (1.0 - np.exp(-(v - 0.6) / 0.45))
+
+
+def test_span_starts_past_the_knee():
+    survey = survey_of(knee, np.linspace(0.6, 2.7, 5))
+    start = span_start_ns(survey, 12.0)
+    assert survey.delay_ns[0] + 1.0 < start <= survey.delay_ns[-1] - 13.0 + 1e-9
+    entries = entries_over_span(survey, 12.0, [0.0, 0.1, 0.7, 1.0], start_ns=start)
+    assert entries[0] > 1.0
+    assert knee(entries[-1]) - knee(entries[0]) == pytest.approx(12.5, abs=0.25)
+
+
+def test_span_starts_at_the_foot_where_it_is_steepest():
+    def concave(v):
+        return 16.0 + 10.6 * (v - 0.6) - 1.2 * (v - 0.6) ** 2
+    survey = survey_of(concave, np.linspace(0.6, 2.1, 5))
+    assert span_start_ns(survey, 12.0) == pytest.approx(survey.delay_ns[0])
+
+
+def test_span_start_needs_room_for_the_span():
+    def curve(v):
+        return 5.0 + 8.0 * v
+    with pytest.raises(TrimError, match="short of"):
+        span_start_ns(survey_of(curve, np.linspace(0.6, 2.1, 5)), 12.0)
+
+
+def test_entries_from_a_given_start():
+    def curve(v):
+        return 5.0 + 10.0 * v
+    survey = survey_of(curve, np.linspace(0.2, 2.0, 10), periods=7)
+    entries = entries_over_span(survey, 12.0, [0.0, 0.1, 0.7, 1.0], start_ns=10.0)
+    assert curve(entries) - 10.0 == pytest.approx([0.0, 1.25, 8.75, 12.5], abs=0.02)
+    with pytest.raises(TrimError, match="before the survey"):
+        entries_over_span(survey, 12.0, 4, start_ns=4.0)
