@@ -16,7 +16,7 @@ LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all netlists rtl layouts capture plots long-record datasheet-runs test pytest signoff clean
+.PHONY: all netlists rtl layouts capture plots long-record datasheet-runs crossings crossing-runs test pytest signoff clean
 
 all: netlists rtl layouts
 
@@ -61,6 +61,23 @@ long-record:
 datasheet-runs: all
 	signoff sim benches/datasheet.toml aperture --corner tt --out build/signoff/aperture
 	signoff sim benches/datasheet.toml stress --corner ff_hot --out build/signoff/stress
+
+# each block's shortest bench once at the range crossings that the locked corners leave out,
+# two runs at a time, outside CI; a run that misses a row or fails to run makes the target fail
+CROSSING_CORNERS := ss_hot_low ff_hot_low ff_hot_wcs ss_cold_bcs ff_cold_high
+CROSSING_BENCHES := track pedestal trigger stability noise delay linearity startup flatness
+CROSSING_LOGS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench)-$(corner).log))
+
+crossings: all
+	rm -rf build/crossings
+	$(MAKE) -k -j2 crossing-runs; status=$$?; grep -h "^row\|rror" $(CROSSING_LOGS) 2>/dev/null; exit $$status
+
+crossing-runs: $(CROSSING_LOGS)
+
+build/crossings/%.log:
+	@mkdir -p build/crossings
+	signoff sim benches/crossings.toml $(word 1,$(subst -, ,$*)) --corner $(word 2,$(subst -, ,$*)) --out build/crossings/$* >$@.part 2>&1; \
+	status=$$?; mv $@.part $@; cat $@; exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests
