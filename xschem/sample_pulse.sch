@@ -71,17 +71,19 @@ C {devices/lab_pin.sym} 720 -300 0 0 {name=l31 lab=vdda}
 C {devices/lab_pin.sym} 720 -270 0 0 {name=l32 lab=timer_src}
 T {the current is steered to vssa between pulses, so timer_src never rises to vdda} 400 -400 0 0 0.2 0.2 {}
 T {and dumps no charge into CT when the pulse starts} 400 -380 0 0 0.2 0.2 {}
+T {the ramp starts once the driver has turned the switch on, not at in_a, because the slow leading edge} 400 -360 0 0 0.2 0.2 {}
+T {of the driver chain took 2.5 of the 2.6 ns timer at ff, 3.0 V and 125 C; CT holds its level after the pulse until in_b resets it} 400 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 -150 0 0 {name=MPS l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {devices/lab_pin.sym} 480 -150 0 0 {name=l33 lab=in_b}
+C {devices/lab_pin.sym} 480 -150 0 0 {name=l33 lab=drive_b}
 C {devices/lab_pin.sym} 520 -180 0 0 {name=l34 lab=timer_src}
 C {devices/lab_pin.sym} 520 -150 0 0 {name=l35 lab=vdda}
 C {devices/lab_pin.sym} 520 -120 0 0 {name=l36 lab=timer}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 -150 0 0 {name=MPD l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {devices/lab_pin.sym} 680 -150 0 0 {name=l37 lab=in_a}
+C {devices/lab_pin.sym} 680 -150 0 0 {name=l37 lab=drive_a}
 C {devices/lab_pin.sym} 720 -180 0 0 {name=l38 lab=timer_src}
 C {devices/lab_pin.sym} 720 -150 0 0 {name=l39 lab=vdda}
 C {devices/lab_pin.sym} 720 -120 0 0 {name=l40 lab=vssa}
@@ -92,7 +94,7 @@ C {devices/lab_pin.sym} 480 0 0 0 {name=l41 lab=in_b}
 C {devices/lab_pin.sym} 520 -30 0 0 {name=l42 lab=timer}
 C {devices/lab_pin.sym} 520 0 0 0 {name=l43 lab=vssa}
 C {devices/lab_pin.sym} 520 30 0 0 {name=l44 lab=vssa}
-C {sg13g2_pr/cap_cmim.sym} 650 -50 0 0 {name=CT model=cap_cmim w=6.75u l=6.75u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 650 -50 0 0 {name=CT model=cap_cmim w=4.77u l=4.77u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 650 -80 0 0 {name=l45 lab=timer}
 C {devices/lab_pin.sym} 650 -20 0 0 {name=l46 lab=vssa}
 T {three inverters sharpen the slow timer ramp} 800 -300 0 0 0.2 0.2 {}
