@@ -32,14 +32,16 @@ xsample_main vin hold_main phi phib vssa sampler
 xsample_ref vref hold_ref phi phib vssa sampler
 
 * VREF branch
-* The network and the trim loop take VREF through 4 kohm onto their own 2.4 pF, so
-* that the pin carries only the replica switch, as VIN carries only the main one.
-* The pedestal moves 1 to 2 mV an ohm of source resistance at the switch edge, and
-* the pin sees 49.4 ohm. The branch is rppd, whose 170 ppm/K and 10% corner spread
-* hold that within 0.1 ohm; an rsil branch moved it by several ohm over temperature.
-* It is the outer part of the network's vref arm, which keeps its drop out of VOUT.
+* The network and the trim loop take VREF through 4 kohm, so that the pin carries
+* only the replica switch, as VIN carries only the main one. The pedestal moves 1 to
+* 2 mV an ohm of source resistance at the switch edge, and the pin sees 49.4 ohm.
+* The branch is rppd, whose 170 ppm/K and 10% corner spread hold that within 0.1 ohm;
+* an rsil branch moved it by several ohm over temperature. It is the outer part of the
+* network's vref arm, which keeps its drop out of VOUT.
+* The capacitor is kept small: with 4 kohm it sets a pole-zero pair in the network's
+* transfer, which must stay well above the 12 MHz closed loop (about 210 MHz here).
 xvref_network vref vref_network vssa rppd w=1u l=15.2u b=0 m=1
-xcap_vref vref_network vssa cap_cmim w=40u l=40u m=1
+xcap_vref vref_network vssa cap_cmim w=12.6u l=12.6u m=1
 
 * hold wires, estimated: the samplers sit side by side over the follower pair, about
 * 40 um of metal3 from each hold plate to its follower gate
