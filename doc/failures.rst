@@ -190,3 +190,15 @@ The plan put the network at 10 kohm at its lowest corner, but with the 40 um fol
 Table entries over the resized cell's knee
 ------------------------------------------
 With the resized delay cell the survey from 0.6 to 2.0 V reached 20.83 ns at tt, exactly the 12.5 ns that the span needs, so the capture stopped (run capn_tt). With the survey taken to 2.1 V, the top of VANALOG at 3.0 V, four entries spread evenly in delay left the sampling instants 78 ps from their table times at tt (timing_error_ps, run capn_tt), while ss_cold gave 33 ps (run capn_ss_cold). The path's slope rises from 6.9 to 9.6 ns/V over the first 0.6 V of the span at tt and then falls slowly, and the cubic through four even entries misses that bend. Offline, on that run's own path delays, even entries gave 74 ps and entries at 0, 0.1, 0.7 and 1 of the span gave 18 ps at tt and 10 ps at ss_cold, so the table now places its second entry close to the first at no extra ring time.
+
+VREF branch in rppd
+-------------------
+The crossing runs confirmed the rsil branch's drift: the pedestal match was -8.73 mV at ff, 3.6 V, -40 C with bcs passives and +3.09 mV at ff, 3.6 V, 125 C with wcs passives (pedestal bench, runs crossings_baseline/pedestal-ff_cold_high and pedestal-ff_hot_wcs). With the nominal 4.7 and 400 ohm as ideal resistors the first gave -1.5 mV, so the drift was the branch's and not the switches'. A 2 kohm rsil branch with its own series rsil gave -5.0 mV there, because its body capacitance sits on the pin. The branch is now a 4 kohm rppd (1 by 15.2 um, 170 ppm/K), the replica switch sits on the pin with no series resistor, and each arm of the difference network ends in the same 4 kohm rppd, so the vref arm's branch completes it and the branch's drop of 60 to 80 mV no longer reaches VOUT. That gives -1.55 to -0.25 mV over the five crossings and the three locked corners (runs final/pedestal-*).
+
+Branch capacitor against the closed loop
+----------------------------------------
+With the 2.4 pF capacitor kept behind the 4 kohm branch, the output amplifier's closed loop fell to 11.72 MHz at ss, 3.0 V and 125 C against 12 MHz (stability bench at ss_hot_low, which the locked ss_cold corner also reaches at 125 C, run crossings_2p4/stability-ss_hot_low). The branch and capacitor set a pole-zero pair near 17 MHz in the network's transfer, above which the vref arm loses the branch and the main input's gain falls by about 12%. The capacitor is now 12.6 um square (0.24 pF), which moves the pair to about 210 MHz and gives 12.94 MHz (run fix1b_stab_ss_cold).
+
+Acquisition pulse at 3.0 V and 125 C
+------------------------------------
+At 3.0 V and 125 C the acquisition pulse was 0.91 ns with ff devices and 1.22 ns with ss devices against its 1.5 to 3 ns budget (trigger bench, runs crossings_baseline/trigger-ff_hot_low and trigger-ss_hot_low). phib then led phi by 142 ps and fell only to 1.19 V during the pulse, the pedestal grew to -242 mV at 1.2 V, and the held VIN of 0.3 V went below ground, so the pedestal bench printed no figure there, and the switch gate overshoot reached 54.8 mV at ss. The width timer started at in_a, while the leading edge of the driver chain (window pulled down through two 2 um NMOS in series, then a 20 um PMOS into 212 um of gate) took 2.5 ns of the 2.6 ns timer, and the timer itself shortens with the supply through its inverter's trip point. The timer's steering switches now take drive_b and drive_a, so the ramp starts once the driver has turned the switch on, and CT is 4.77 um square. That gives 1.66 to 2.25 ns and at most 24 ps of phib lead at the eight corners (scratch decks of the trigger path, second trigger), and 41 to 49.6 mV of overshoot (runs crossings/trigger-*).
