@@ -13,7 +13,7 @@ rref ref_src vref 50
 
 * the network and trim loop take VREF through their own branch, as at the top level
 xvref_network vref vref_network 0 rppd w=1u l=15.2u b=0 m=1
-xcap_vref vref_network 0 cap_cmim w=12.6u l=12.6u m=1
+xcap_vref vref_network 0 cap_cmim w=20u l=20u m=1
 xfollow hold_main vref main ref pbias vdda 0 follower_pair
 
 * trim code 16 for the first three steps, then 17, 0 and 31

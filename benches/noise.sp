@@ -14,7 +14,7 @@ rref vref_src vref 50
 
 * the replica sits on the pin and the network takes VREF through its own branch, as at the top level
 xvref_network vref vref_network 0 rppd w=1u l=15.2u b=0 m=1
-xcap_vref vref_network 0 cap_cmim w=12.6u l=12.6u m=1
+xcap_vref vref_network 0 cap_cmim w=20u l=20u m=1
 
 * switch drive from the bench, altered between track and hold
 .param track=1

@@ -38,10 +38,13 @@ xsample_ref vref hold_ref phi phib vssa sampler
 * The branch is rppd, whose 170 ppm/K and 10% corner spread hold that within 0.1 ohm;
 * an rsil branch moved it by several ohm over temperature. It is the outer part of the
 * network's vref arm, which keeps its drop out of VOUT.
-* The capacitor is kept small: with 4 kohm it sets a pole-zero pair in the network's
-* transfer, which must stay well above the 12 MHz closed loop (about 210 MHz here).
+* The capacitor is a compromise. With 4 kohm it sets a pole-zero pair in the network's
+* transfer, which must stay above the 12 MHz closed loop (about 85 MHz at 0.6 pF), while
+* a smaller one holds the branch's far end less well at the switch edge: 2.4, 1.0, 0.6
+* and 0.24 pF gave 11.7, 12.5, 12.8 and 12.9 MHz and -1.55, -1.64, -1.79 and -2.12 mV of
+* pedestal match at the worst corners.
 xvref_network vref vref_network vssa rppd w=1u l=15.2u b=0 m=1
-xcap_vref vref_network vssa cap_cmim w=12.6u l=12.6u m=1
+xcap_vref vref_network vssa cap_cmim w=20u l=20u m=1
 
 * hold wires, estimated: the samplers sit side by side over the follower pair, about
 * 40 um of metal3 from each hold plate to its follower gate
