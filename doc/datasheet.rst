@@ -239,6 +239,8 @@ Results
 
 The table of results, with the run that made each figure, is kept in the README, so that it is written once. The figures there hold at tt, ss_cold and ff_hot unless a row says otherwise.
 
+The shortest benches at the crossings of the supply and temperature ranges that those three corners leave out are given in :doc:`crossings`.
+
 Plots
 -----
 

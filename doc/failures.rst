@@ -193,11 +193,11 @@ With the resized delay cell the survey from 0.6 to 2.0 V reached 20.83 ns at tt,
 
 VREF branch in rppd
 -------------------
-The crossing runs confirmed the rsil branch's drift: the pedestal match was -8.73 mV at ff, 3.6 V, -40 C with bcs passives and +3.09 mV at ff, 3.6 V, 125 C with wcs passives (pedestal bench, runs crossings_baseline/pedestal-ff_cold_high and pedestal-ff_hot_wcs). With the nominal 4.7 and 400 ohm as ideal resistors the first gave -1.5 mV, so the drift was the branch's and not the switches'. A 2 kohm rsil branch with its own series rsil gave -5.0 mV there, because its body capacitance sits on the pin. The branch is now a 4 kohm rppd (1 by 15.2 um, 170 ppm/K), the replica switch sits on the pin with no series resistor, and each arm of the difference network ends in the same 4 kohm rppd, so the vref arm's branch completes it and the branch's drop of 60 to 80 mV no longer reaches VOUT. That gives -1.55 to -0.25 mV over the five crossings and the three locked corners (runs final/pedestal-*).
+The crossing runs confirmed the rsil branch's drift: the pedestal match was -8.73 mV at ff, 3.6 V, -40 C with bcs passives and +3.09 mV at ff, 3.6 V, 125 C with wcs passives (pedestal bench, runs crossings_baseline/pedestal-ff_cold_high and pedestal-ff_hot_wcs). With the nominal 4.7 and 400 ohm as ideal resistors the first gave -1.5 mV, so the drift was the branch's and not the switches'. A 2 kohm rsil branch with its own series rsil gave -5.0 mV there, because its body capacitance sits on the pin. The branch is now a 4 kohm rppd (1 by 15.2 um, 170 ppm/K), the replica switch sits on the pin with no series resistor, and each arm of the difference network ends in the same 4 kohm rppd, so the vref arm's branch completes it and the branch's drop of 60 to 80 mV no longer reaches VOUT. With the 2.4 pF capacitor behind it this gave -1.55 to -0.25 mV over the five crossings and the three locked corners (runs fix1_ped_*, crossings_2p4/pedestal-*).
 
 Branch capacitor against the closed loop
 ----------------------------------------
-With the 2.4 pF capacitor kept behind the 4 kohm branch, the output amplifier's closed loop fell to 11.72 MHz at ss, 3.0 V and 125 C against 12 MHz (stability bench at ss_hot_low, which the locked ss_cold corner also reaches at 125 C, run crossings_2p4/stability-ss_hot_low). The branch and capacitor set a pole-zero pair near 17 MHz in the network's transfer, above which the vref arm loses the branch and the main input's gain falls by about 12%. The capacitor is now 12.6 um square (0.24 pF), which moves the pair to about 210 MHz and gives 12.94 MHz (run fix1b_stab_ss_cold).
+With the 2.4 pF capacitor kept behind the 4 kohm branch, the output amplifier's closed loop fell to 11.72 MHz at ss, 3.0 V and 125 C against 12 MHz (stability bench at ss_hot_low, which the locked ss_cold corner also reaches at 125 C, run crossings_2p4/stability-ss_hot_low). The branch and capacitor set a pole-zero pair near 17 MHz in the network's transfer, above which the vref arm loses the branch and the main input's gain falls by about 12%. A 0.24 pF capacitor moved the pair to about 210 MHz and gave 12.94 MHz (run fix1b_stab_ss_cold), but it holds the branch's far end less well at the switch edge, and the match at ff, 3.6 V and -40 C went to -2.12 mV (run final/pedestal-ff_cold_high, since replaced). Scratch decks at 1.0 and 0.6 pF gave 12.52 and 12.76 MHz against -1.64 and -1.79 mV, so the capacitor is now 20 um square (0.6 pF), which gives 12.76 MHz at ss and 125 C and -1.79 to -0.27 mV of match at the eight corners (runs final/stability-* and final/pedestal-*).
 
 Acquisition pulse at 3.0 V and 125 C
 ------------------------------------
