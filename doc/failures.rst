@@ -197,7 +197,7 @@ The crossing runs confirmed the rsil branch's drift: the pedestal match was -8.7
 
 Branch capacitor against the closed loop
 ----------------------------------------
-With the 2.4 pF capacitor kept behind the 4 kohm branch, the output amplifier's closed loop fell to 11.72 MHz at ss, 3.0 V and 125 C against 12 MHz (stability bench at ss_hot_low, which the locked ss_cold corner also reaches at 125 C, run crossings_2p4/stability-ss_hot_low). The branch and capacitor set a pole-zero pair near 17 MHz in the network's transfer, above which the vref arm loses the branch and the main input's gain falls by about 12%. A 0.24 pF capacitor moved the pair to about 210 MHz and gave 12.94 MHz (run fix1b_stab_ss_cold), but it holds the branch's far end less well at the switch edge, and the match at ff, 3.6 V and -40 C went to -2.12 mV (run final/pedestal-ff_cold_high, since replaced). Scratch decks at 1.0 and 0.6 pF gave 12.52 and 12.76 MHz against -1.64 and -1.79 mV, so the capacitor is now 20 um square (0.6 pF), which gives 12.76 MHz at ss and 125 C and -1.79 to -0.27 mV of match at the eight corners (runs final/stability-* and final/pedestal-*).
+With the 2.4 pF capacitor kept behind the 4 kohm branch, the output amplifier's closed loop fell to 11.72 MHz at ss, 3.0 V and 125 C against 12 MHz (stability bench at ss_hot_low, which the locked ss_cold corner also reaches at 125 C, run crossings_2p4/stability-ss_hot_low). The branch and capacitor set a pole-zero pair near 17 MHz in the network's transfer, above which the vref arm loses the branch and the main input's gain falls by about 12%. A 0.24 pF capacitor moved the pair to about 210 MHz and gave 12.94 MHz (run fix1b_stab_ss_cold), but it holds the branch's far end less well at the switch edge, and the match at ff, 3.6 V and -40 C went to -2.12 mV (pedestal bench and scratch deck c12.6). Scratch decks at 1.0 and 0.6 pF gave 12.52 and 12.76 MHz against -1.64 and -1.79 mV, so the capacitor is now 20 um square (0.6 pF), which gives 12.76 MHz at ss and 125 C and -1.79 to -0.27 mV of match at the eight corners (runs final/stability-* and final/pedestal-*).
 
 Acquisition pulse at 3.0 V and 125 C
 ------------------------------------
