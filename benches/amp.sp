@@ -12,8 +12,8 @@ vref ref_src 0 1.2
 rref ref_src vref 50
 
 * the network and trim loop take VREF through their own branch, as at the top level
-xvref_network vref vref_network 0 rppd w=1u l=15.2u b=0 m=1
-xcap_vref vref_network 0 cap_cmim w=20u l=20u m=1
+xvref_network vref vref_network 0 rsil w=0.5u l=27.8u b=0 m=1
+xcap_vref vref_network 0 cap_cmim w=40u l=40u m=1
 xfollow hold_main vref main ref pbias vdda 0 follower_pair
 
 * trim code 16 for the first three steps, then 17, 0 and 31
@@ -36,7 +36,7 @@ cload vout 0 10p
 .control
 save v(vout) v(main) v(ref) v(vref) v(vref_network) i(vamp) v(nbias) v(xamp.xtrim.sense)
 tran 5n 12u
-let ideal = v(main) - v(ref) + v(vref)
+let ideal = v(main) - v(ref) + v(vref_network)
 let fail = 0
 foreach step 1 2 3 4 5 6
   let stop = $step*2u

@@ -12,9 +12,10 @@ rin vin_src vin 50
 vref vref_src 0 dc 1.2
 rref vref_src vref 50
 
-* the replica sits on the pin and the network takes VREF through its own branch, as at the top level
-xvref_network vref vref_network 0 rppd w=1u l=15.2u b=0 m=1
-xcap_vref vref_network 0 cap_cmim w=20u l=20u m=1
+* replica and network each take VREF through their own branch, as at the top level
+xvref_replica vref vref_replica 0 rsil w=4u l=1.4u b=0 m=1
+xvref_network vref vref_network 0 rsil w=0.5u l=27.8u b=0 m=1
+xcap_vref vref_network 0 cap_cmim w=40u l=40u m=1
 
 * switch drive from the bench, altered between track and hold
 .param track=1
@@ -22,7 +23,7 @@ vphi phi 0 dc {track * vdd}
 vphib phib 0 dc {(1 - track) * vdd}
 
 xsample_main vin hold_main phi phib 0 sampler
-xsample_ref vref hold_ref phi phib 0 sampler
+xsample_ref vref_replica hold_ref phi phib 0 sampler
 xfollow hold_main hold_ref out_main out_ref pbias vdda 0 follower_pair
 xamp out_main out_ref vref_network vdda 0 0 0 0 vout nbias vdda 0 output_amp
 cload vout 0 10p

@@ -12,8 +12,8 @@ vref ref_src 0 dc 1.2 ac 0
 rref ref_src vref 50
 
 * the network and trim loop take VREF through their own branch, as at the top level
-xvref_network vref vref_network 0 rppd w=1u l=15.2u b=0 m=1
-xcap_vref vref_network 0 cap_cmim w=20u l=20u m=1
+xvref_network vref vref_network 0 rsil w=0.5u l=27.8u b=0 m=1
+xcap_vref vref_network 0 cap_cmim w=40u l=40u m=1
 
 * trim code 16
 vt4 t4_src 0 {vdd}
@@ -103,7 +103,7 @@ foreach level 0.3 1.4
   op
   let gate = v(nbias)
   let trim_error = abs(v(xamp.xtrim.sense) - v(vref_network))
-  let output_error = abs(v(vout) - (v(main) - v(ref) + v(vref)))
+  let output_error = abs(v(vout) - (v(main) - v(ref) + v(vref_network)))
   if gate < 0.5 or gate > 2 or trim_error > 0.02 or output_error > 0.05
     echo vin $level: operating point off with nbias at $&gate V
     let fail = 1

@@ -29,22 +29,18 @@ xpulse delayed phi phib clear_b pbias vdda vssa sample_pulse
 
 * samplers, main on the probed node and replica on VREF
 xsample_main vin hold_main phi phib vssa sampler
-xsample_ref vref hold_ref phi phib vssa sampler
+xsample_ref vref_replica hold_ref phi phib vssa sampler
 
-* VREF branch
-* The network and the trim loop take VREF through 4 kohm, so that the pin carries
-* only the replica switch, as VIN carries only the main one. The pedestal moves 1 to
-* 2 mV an ohm of source resistance at the switch edge, and the pin sees 49.4 ohm.
-* The branch is rppd, whose 170 ppm/K and 10% corner spread hold that within 0.1 ohm;
-* an rsil branch moved it by several ohm over temperature. It is the outer part of the
-* network's vref arm, which keeps its drop out of VOUT.
-* The capacitor is a compromise. With 4 kohm it sets a pole-zero pair in the network's
-* transfer, which must stay above the 12 MHz closed loop (about 85 MHz at 0.6 pF), while
-* a smaller one holds the branch's far end less well at the switch edge: 2.4, 1.0, 0.6
-* and 0.24 pF gave 11.7, 12.5, 12.8 and 12.9 MHz and -1.55, -1.64, -1.79 and -2.12 mV of
-* pedestal match at the worst corners.
-xvref_network vref vref_network vssa rppd w=1u l=15.2u b=0 m=1
-xcap_vref vref_network vssa cap_cmim w=20u l=20u m=1
+* VREF branches
+* The network and the trim loop take VREF through 400 ohm onto their own 2.4 pF, so
+* that the pin carries only the replica switch, as VIN carries only the main one.
+* The pedestal moves about 1 mV an ohm of source resistance at the switch edge, and
+* the 400 ohm leaves 44.4 ohm on the pin, so 4.7 ohm in front of the replica brings
+* its source back near 50 ohm. Both resistors are narrow to keep their body
+* capacitance off the pin, where each fF costs about 0.2 mV of pedestal.
+xvref_replica vref vref_replica vssa rsil w=4u l=1.4u b=0 m=1
+xvref_network vref vref_network vssa rsil w=0.5u l=27.8u b=0 m=1
+xcap_vref vref_network vssa cap_cmim w=40u l=40u m=1
 
 * hold wires, estimated: the samplers sit side by side over the follower pair, about
 * 40 um of metal3 from each hold plate to its follower gate

@@ -11,30 +11,20 @@ C {devices/iopin.sym} -400 -280 0 0 {name=p4 lab=inp}
 C {devices/iopin.sym} -400 -240 0 0 {name=p5 lab=inn}
 C {devices/iopin.sym} -400 -200 0 0 {name=p6 lab=out}
 C {devices/iopin.sym} -400 -160 0 0 {name=p7 lab=vssa}
-T {each arm is 14.2 kohm of rsil and 4 kohm of rppd, 18.2 kohm nominal and about 13.3 kohm at ff and -40 C} 0 -160 0 0 0.2 0.2 {}
-T {a lower value cuts thermal noise but draws more from the followers} 0 -140 0 0 0.2 0.2 {}
-T {the rppd of the vref arm is the 4 kohm branch at the top level, so the arms stay equal over every corner and its drop does not reach out} 0 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 -100 0 0 {name=R5 l=15.2u w=1u b=0 m=1 model=rppd body=vssa spiceprefix=X}
-C {devices/lab_pin.sym} 0 -130 0 0 {name=l21 lab=main}
-C {devices/lab_pin.sym} 0 -70 0 0 {name=l22 lab=main_end}
-C {sg13g2_pr/rsil.sym} 0 0 0 0 {name=R1 l=1052.8u w=0.5u b=0 m=1 model=rsil body=vssa spiceprefix=X}
-C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=main_end}
+T {18.2 kohm nominal and about 12.4 kohm at ff and -40 C} 0 -120 0 0 0.2 0.2 {}
+T {a lower value cuts thermal noise but draws more from the followers} 0 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 0 0 0 0 {name=R1 l=1350u w=0.5u b=0 m=1 model=rsil body=vssa spiceprefix=X}
+C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=main}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=inp}
-C {sg13g2_pr/rsil.sym} 200 0 0 0 {name=R2 l=1052.8u w=0.5u b=0 m=1 model=rsil body=vssa spiceprefix=X}
+C {sg13g2_pr/rsil.sym} 200 0 0 0 {name=R2 l=1350u w=0.5u b=0 m=1 model=rsil body=vssa spiceprefix=X}
 C {devices/lab_pin.sym} 200 -30 0 0 {name=l3 lab=inp}
 C {devices/lab_pin.sym} 200 30 0 0 {name=l4 lab=vref}
-C {sg13g2_pr/rppd.sym} 400 -100 0 0 {name=R6 l=15.2u w=1u b=0 m=1 model=rppd body=vssa spiceprefix=X}
-C {devices/lab_pin.sym} 400 -130 0 0 {name=l23 lab=ref}
-C {devices/lab_pin.sym} 400 -70 0 0 {name=l24 lab=ref_end}
-C {sg13g2_pr/rsil.sym} 400 0 0 0 {name=R3 l=1052.8u w=0.5u b=0 m=1 model=rsil body=vssa spiceprefix=X}
-C {devices/lab_pin.sym} 400 -30 0 0 {name=l5 lab=ref_end}
+C {sg13g2_pr/rsil.sym} 400 0 0 0 {name=R3 l=1350u w=0.5u b=0 m=1 model=rsil body=vssa spiceprefix=X}
+C {devices/lab_pin.sym} 400 -30 0 0 {name=l5 lab=ref}
 C {devices/lab_pin.sym} 400 30 0 0 {name=l6 lab=inn}
-C {sg13g2_pr/rsil.sym} 600 0 0 0 {name=R4 l=1052.8u w=0.5u b=0 m=1 model=rsil body=vssa spiceprefix=X}
+C {sg13g2_pr/rsil.sym} 600 0 0 0 {name=R4 l=1350u w=0.5u b=0 m=1 model=rsil body=vssa spiceprefix=X}
 C {devices/lab_pin.sym} 600 -30 0 0 {name=l7 lab=inn}
-C {devices/lab_pin.sym} 600 30 0 0 {name=l8 lab=out_end}
-C {sg13g2_pr/rppd.sym} 600 100 0 0 {name=R7 l=15.2u w=1u b=0 m=1 model=rppd body=vssa spiceprefix=X}
-C {devices/lab_pin.sym} 600 70 0 0 {name=l25 lab=out_end}
-C {devices/lab_pin.sym} 600 130 0 0 {name=l26 lab=out}
+C {devices/lab_pin.sym} 600 30 0 0 {name=l8 lab=out}
 T {estimated wire loads} 900 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 900 0 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
 C {devices/lab_pin.sym} 900 -30 0 0 {name=l9 lab=main}
