@@ -191,13 +191,9 @@ Table entries over the resized cell's knee
 ------------------------------------------
 With the resized delay cell the survey from 0.6 to 2.0 V reached 20.83 ns at tt, exactly the 12.5 ns that the span needs, so the capture stopped (run capn_tt). With the survey taken to 2.1 V, the top of VANALOG at 3.0 V, four entries spread evenly in delay left the sampling instants 78 ps from their table times at tt (timing_error_ps, run capn_tt), while ss_cold gave 33 ps (run capn_ss_cold). The path's slope rises from 6.9 to 9.6 ns/V over the first 0.6 V of the span at tt and then falls slowly, and the cubic through four even entries misses that bend. Offline, on that run's own path delays, even entries gave 74 ps and entries at 0, 0.1, 0.7 and 1 of the span gave 18 ps at tt and 10 ps at ss_cold, so the table now places its second entry close to the first at no extra ring time.
 
-VREF branch in rppd
--------------------
-The crossing runs confirmed the rsil branch's drift: the pedestal match was -8.73 mV at ff, 3.6 V, -40 C with bcs passives and +3.09 mV at ff, 3.6 V, 125 C with wcs passives (pedestal bench, runs crossings_baseline/pedestal-ff_cold_high and pedestal-ff_hot_wcs). With the nominal 4.7 and 400 ohm as ideal resistors the first gave -1.5 mV, so the drift was the branch's and not the switches'. A 2 kohm rsil branch with its own series rsil gave -5.0 mV there, because its body capacitance sits on the pin. The branch is now a 4 kohm rppd (1 by 15.2 um, 170 ppm/K), the replica switch sits on the pin with no series resistor, and each arm of the difference network ends in the same 4 kohm rppd, so the vref arm's branch completes it and the branch's drop of 60 to 80 mV no longer reaches VOUT. With the 2.4 pF capacitor behind it this gave -1.55 to -0.25 mV over the five crossings and the three locked corners (runs fix1_ped_*, crossings_2p4/pedestal-*).
-
-Branch capacitor against the closed loop
-----------------------------------------
-With the 2.4 pF capacitor kept behind the 4 kohm branch, the output amplifier's closed loop fell to 11.72 MHz at ss, 3.0 V and 125 C against 12 MHz (stability bench at ss_hot_low, which the locked ss_cold corner also reaches at 125 C, run crossings_2p4/stability-ss_hot_low). The branch and capacitor set a pole-zero pair near 17 MHz in the network's transfer, above which the vref arm loses the branch and the main input's gain falls by about 12%. A 0.24 pF capacitor moved the pair to about 210 MHz and gave 12.94 MHz (run fix1b_stab_ss_cold), but it holds the branch's far end less well at the switch edge, and the match at ff, 3.6 V and -40 C went to -2.12 mV (pedestal bench and scratch deck c12.6). Scratch decks at 1.0 and 0.6 pF gave 12.52 and 12.76 MHz against -1.64 and -1.79 mV, so the capacitor is now 20 um square (0.6 pF), which gives 12.76 MHz at ss and 125 C and -1.79 to -0.27 mV of match at the eight corners (runs final/stability-* and final/pedestal-*).
+VREF branch in rppd, withdrawn
+------------------------------
+The crossing runs confirmed the rsil branch's drift: the pedestal match was -8.73 mV at ff, 3.6 V, -40 C with bcs passives and +3.09 mV at ff, 3.6 V, 125 C with wcs passives (pedestal bench, runs crossings_baseline/pedestal-ff_cold_high and pedestal-ff_hot_wcs). With the nominal 4.7 and 400 ohm as ideal resistors the first gave -1.5 mV, so the drift was the branch's and not the switches'. A 4 kohm rppd branch (1 by 15.2 um, 170 ppm/K) with the replica on the pin, and the same rppd at the end of each network arm so that the branch's drop stayed out of VOUT, held the match within -1.79 to -0.27 mV at the eight corners with a 0.6 pF branch capacitor (runs final_rppd/pedestal-*). A 2.4 pF capacitor there set a pole-zero pair near 17 MHz in the network's transfer and took the closed loop to 11.72 MHz at ss and 125 C (run crossings_2p4/stability-ss_hot_low), and 0.24 pF left -2.12 mV of match at ff and -40 C. The branch carries the vref arm's current, so the network's vref node, which is also the trim DAC's reference, sat 60 to 80 mV above the pin by an amount that follows the held level. The start-up bench then never settled at tt and ss_cold (settle_us 6.29 against 5 us, runs final_rppd/startup-tt and startup-ss_cold) with VOUT inside its band, and of the bench's bias bands only the DAC gate's depends on that node. The change was withdrawn; the DAC's reference must be taken apart from the branch before it is tried again.
 
 Acquisition pulse at 3.0 V and 125 C
 ------------------------------------
