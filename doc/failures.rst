@@ -193,7 +193,7 @@ With the resized delay cell the survey from 0.6 to 2.0 V reached 20.83 ns at tt,
 
 VREF branch in rppd, withdrawn
 ------------------------------
-The crossing runs confirmed the rsil branch's drift: the pedestal match was -8.73 mV at ff, 3.6 V, -40 C with bcs passives and +3.09 mV at ff, 3.6 V, 125 C with wcs passives (pedestal bench, runs crossings_baseline/pedestal-ff_cold_high and pedestal-ff_hot_wcs). With the nominal 4.7 and 400 ohm as ideal resistors the first gave -1.5 mV, so the drift was the branch's and not the switches'. A 4 kohm rppd branch (1 by 15.2 um, 170 ppm/K) with the replica on the pin, and the same rppd at the end of each network arm so that the branch's drop stayed out of VOUT, held the match within -1.79 to -0.27 mV at the eight corners with a 0.6 pF branch capacitor (runs final_rppd/pedestal-*). A 2.4 pF capacitor there set a pole-zero pair near 17 MHz in the network's transfer and took the closed loop to 11.72 MHz at ss and 125 C (run crossings_2p4/stability-ss_hot_low), and 0.24 pF left -2.12 mV of match at ff and -40 C. The branch carries the vref arm's current, so the network's vref node, which is also the trim DAC's reference, sat 60 to 80 mV above the pin by an amount that follows the held level. The start-up bench then never settled at tt and ss_cold (settle_us 6.29 against 5 us, runs final_rppd/startup-tt and startup-ss_cold) with VOUT inside its band, and of the bench's bias bands only the DAC gate's depends on that node. The change was withdrawn; the DAC's reference must be taken apart from the branch before it is tried again.
+The crossing runs confirmed the rsil branch's drift: the pedestal match was -8.73 mV at ff, 3.6 V, -40 C with bcs passives and +3.09 mV at ff, 3.6 V, 125 C with wcs passives (pedestal bench, runs crossings_baseline/pedestal-ff_cold_high and pedestal-ff_hot_wcs). With the nominal 4.7 and 400 ohm as ideal resistors the first gave -1.5 mV, so the drift was the branch's and not the switches'. A 4 kohm rppd branch (1 by 15.2 um, 170 ppm/K) with the replica on the pin, and the same rppd at the end of each network arm so that the branch's drop stayed out of VOUT, held the match within -1.79 to -0.27 mV at the eight corners with a 0.6 pF branch capacitor (runs final_rppd/pedestal-*). A 2.4 pF capacitor there set a pole-zero pair near 17 MHz in the network's transfer and took the closed loop to 11.72 MHz at ss and 125 C (run crossings_2p4/stability-ss_hot_low), and 0.24 pF left -2.12 mV of match at ff and -40 C. The branch carries the vref arm's current, so the network's vref node, which is also the trim DAC's reference, sat 60 to 80 mV above the pin by an amount that follows the held level. The start-up bench then never settled at tt, ss_cold and ff_hot (settle_us 6.29 against 5 us, runs final_rppd/startup-ss_cold and startup-ff_hot, and startup-tt-oldtimer with the earlier pulse timer) with VOUT inside its band, and of the bench's bias bands only the DAC gate's depends on that node. The change was withdrawn; the DAC's reference must be taken apart from the branch before it is tried again.
 
 Acquisition pulse at 3.0 V and 125 C
 ------------------------------------
