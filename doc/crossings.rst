@@ -1,0 +1,472 @@
+Range crossings
+===============
+
+segtrace is signed off at three locked corners, which pair slow devices with -40 C and the low supply and fast devices with 125 C and the high supply. The specification's ranges (VDDA 3.0 to 3.6 V, -40 to 125 C) and the kit's passive corners, which move independently of the MOS corner, also allow the crossings below. Each block's shortest bench was run once at each of them, outside CI, on the design of this branch. ``make crossings`` repeats the set two runs at a time from benches/crossings.toml, which includes the sign-off configuration and adds these corners. VDDD follows the supply as in the locked corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - MOS
+     - VDDA
+     - Temperature
+     - res, cap, hbt
+     - VDDD
+   * - ss_hot_low
+     - ss
+     - 3.0 V
+     - 125 C
+     - wcs
+     - 1.08 V
+   * - ff_hot_low
+     - ff
+     - 3.0 V
+     - 125 C
+     - bcs
+     - 1.08 V
+   * - ff_hot_wcs
+     - ff
+     - 3.6 V
+     - 125 C
+     - wcs
+     - 1.32 V
+   * - ss_cold_bcs
+     - ss
+     - 3.0 V
+     - -40 C
+     - bcs
+     - 1.08 V
+   * - ff_cold_high
+     - ff
+     - 3.6 V
+     - -40 C
+     - bcs
+     - 1.32 V
+
+Slow devices at -40 C and 3.0 V with wcs passives are the locked ss_cold corner itself, so the slow devices are crossed with 125 C (ss_hot_low) and with bcs passives (ss_cold_bcs) instead.
+
+The track and stability benches sweep -40, 27 and 125 C, and the noise bench runs at 125 C, whatever the corner's own temperature. For those three a crossing differs from a locked corner only in its supply and passives, so ss_hot_low repeats ss_cold and ff_cold_high repeats ff_hot.
+
+Results
+-------
+
+Every figure below is from a simulation with the sampler (S), the follower pair (F) and the delay cell (D) taken from their extracted layout wherever the bench uses them, as the Drawn column lists, and every other cell from its schematic. The run folders are under build/ of the worktree. The stability, noise and track benches contain no sample_pulse, so their runs were made before the pulse timer change described below and were not repeated. Each verdict is the sign-off's own, from ``signoff sim``, and the limits are the specification's with the plan's margin in parentheses where a row holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 34 16 14 20 6
+
+   * - Bench
+     - Corner
+     - Figures
+     - Limits
+     - Verdict
+     - Run
+     - Drawn
+   * - track
+     - ss_hot_low
+     - bandwidth 2.383 GHz at 125 C
+     - 2 GHz (plan 2.5)
+     - met, plan margin of 2.5 GHz missed
+     - crossings/track-ss_hot_low
+     - S F
+   * - track
+     - ff_hot_low
+     - bandwidth 2.942 GHz at 125 C
+     - 2 GHz (plan 2.5)
+     - met
+     - crossings/track-ff_hot_low
+     - S F
+   * - track
+     - ff_hot_wcs
+     - bandwidth 3.162 GHz at 125 C
+     - 2 GHz (plan 2.5)
+     - met
+     - crossings/track-ff_hot_wcs
+     - S F
+   * - track
+     - ss_cold_bcs
+     - bandwidth 2.614 GHz at 125 C
+     - 2 GHz (plan 2.5)
+     - met
+     - crossings/track-ss_cold_bcs
+     - S F
+   * - track
+     - ff_cold_high
+     - bandwidth 3.445 GHz at 125 C
+     - 2 GHz (plan 2.5)
+     - met
+     - crossings/track-ff_cold_high
+     - S F
+   * - pedestal
+     - ss_hot_low
+     - match 1.052 mV
+     - 2 mV
+     - met
+     - crossings/pedestal-ss_hot_low
+     - S F D
+   * - pedestal
+     - ff_hot_low
+     - match 0.432 mV
+     - 2 mV
+     - met
+     - crossings/pedestal-ff_hot_low
+     - S F D
+   * - pedestal
+     - ff_hot_wcs
+     - match 3.024 mV
+     - 2 mV
+     - pedestal_match missed
+     - crossings/pedestal-ff_hot_wcs
+     - S F D
+   * - pedestal
+     - ss_cold_bcs
+     - match -2.127 mV
+     - 2 mV
+     - pedestal_match missed
+     - crossings/pedestal-ss_cold_bcs
+     - S F D
+   * - pedestal
+     - ff_cold_high
+     - match -8.425 mV
+     - 2 mV
+     - pedestal_match missed
+     - crossings/pedestal-ff_cold_high
+     - S F D
+   * - trigger
+     - ss_hot_low
+     - pulses 1 to 1, overshoot 46.81 mV
+     - 1 pulse, 50 mV
+     - met
+     - crossings/trigger-ss_hot_low
+     - S D
+   * - trigger
+     - ff_hot_low
+     - pulses 1 to 1, overshoot 41.14 mV
+     - 1 pulse, 50 mV
+     - met
+     - crossings/trigger-ff_hot_low
+     - S D
+   * - trigger
+     - ff_hot_wcs
+     - pulses 1 to 1, overshoot 47.84 mV
+     - 1 pulse, 50 mV
+     - met
+     - crossings/trigger-ff_hot_wcs
+     - S D
+   * - trigger
+     - ss_cold_bcs
+     - pulses 1 to 1, overshoot 42.54 mV
+     - 1 pulse, 50 mV
+     - met
+     - crossings/trigger-ss_cold_bcs
+     - S D
+   * - trigger
+     - ff_cold_high
+     - pulses 1 to 1, overshoot 49.61 mV
+     - 1 pulse, 50 mV
+     - met
+     - crossings/trigger-ff_cold_high
+     - S D
+   * - stability
+     - ss_hot_low
+     - margin 65.53 deg at -40 C, closed loop 13.17 MHz at 125 C, trim loop 78.76 deg at 125 C
+     - 50 deg (plan 55), 12 MHz, 60 deg
+     - met
+     - crossings/stability-ss_hot_low
+     - F
+   * - stability
+     - ff_hot_low
+     - margin 56.1 deg at -40 C, closed loop 19.28 MHz at 125 C, trim loop 76.43 deg at 125 C
+     - 50 deg (plan 55), 12 MHz, 60 deg
+     - met
+     - crossings/stability-ff_hot_low
+     - F
+   * - stability
+     - ff_hot_wcs
+     - margin 65.51 deg at -40 C, closed loop 14.31 MHz at 125 C, trim loop 77.93 deg at 125 C
+     - 50 deg (plan 55), 12 MHz, 60 deg
+     - met
+     - crossings/stability-ff_hot_wcs
+     - F
+   * - stability
+     - ss_cold_bcs
+     - margin 56.23 deg at -40 C, closed loop 18.06 MHz at 125 C, trim loop 77.3 deg at 125 C
+     - 50 deg (plan 55), 12 MHz, 60 deg
+     - met
+     - crossings/stability-ss_cold_bcs
+     - F
+   * - stability
+     - ff_cold_high
+     - margin 56.18 deg at -40 C, closed loop 19.33 MHz at 125 C, trim loop 76.34 deg at 125 C
+     - 50 deg (plan 55), 12 MHz, 60 deg
+     - met
+     - crossings/stability-ff_cold_high
+     - F
+   * - noise
+     - ss_hot_low
+     - noise 324.5 uV at 125 C
+     - 400 uV (plan 340)
+     - met
+     - crossings/noise-ss_hot_low
+     - S F
+   * - noise
+     - ff_hot_low
+     - noise 333.4 uV at 125 C
+     - 400 uV (plan 340)
+     - met
+     - crossings/noise-ff_hot_low
+     - S F
+   * - noise
+     - ff_hot_wcs
+     - noise 330 uV at 125 C
+     - 400 uV (plan 340)
+     - met
+     - crossings/noise-ff_hot_wcs
+     - S F
+   * - noise
+     - ss_cold_bcs
+     - noise 329.1 uV at 125 C
+     - 400 uV (plan 340)
+     - met
+     - crossings/noise-ss_cold_bcs
+     - S F
+   * - noise
+     - ff_cold_high
+     - noise 332.7 uV at 125 C
+     - 400 uV (plan 340)
+     - met
+     - crossings/noise-ff_cold_high
+     - S F
+   * - delay
+     - ss_hot_low
+     - span 25.62 ns
+     - 20 ns
+     - met
+     - crossings/delay-ss_hot_low
+     - S D
+   * - delay
+     - ff_hot_low
+     - span 27.6 ns
+     - 20 ns
+     - met
+     - crossings/delay-ff_hot_low
+     - S D
+   * - delay
+     - ff_hot_wcs
+     - span 28.67 ns
+     - 20 ns
+     - met
+     - crossings/delay-ff_hot_wcs
+     - S D
+   * - delay
+     - ss_cold_bcs
+     - span 28.42 ns
+     - 20 ns
+     - met
+     - crossings/delay-ss_cold_bcs
+     - S D
+   * - delay
+     - ff_cold_high
+     - span 32.07 ns
+     - 20 ns
+     - met
+     - crossings/delay-ff_cold_high
+     - S D
+   * - linearity
+     - ss_hot_low
+     - not run
+     -
+     -
+     -
+     - S F D
+   * - linearity
+     - ff_hot_low
+     - no figure
+     - 
+     - failed to run
+     - crossings/linearity-ff_hot_low
+     - S F D
+   * - linearity
+     - ff_hot_wcs
+     - not run
+     -
+     -
+     -
+     - S F D
+   * - linearity
+     - ss_cold_bcs
+     - not run
+     -
+     -
+     -
+     - S F D
+   * - linearity
+     - ff_cold_high
+     - not run
+     -
+     -
+     -
+     - S F D
+   * - startup
+     - ss_hot_low
+     - settling 0.7242 us, follow error 0.698 mV
+     - 5 us, 5 mV
+     - met
+     - crossings/startup-ss_hot_low
+     - S F D
+   * - startup
+     - ff_hot_low
+     - settling 0.5787 us, follow error 0.551 mV
+     - 5 us, 5 mV
+     - met
+     - crossings/startup-ff_hot_low
+     - S F D
+   * - startup
+     - ff_hot_wcs
+     - no figure
+     - 
+     - failed to run
+     - crossings/startup-ff_hot_wcs
+     - S F D
+   * - startup
+     - ss_cold_bcs
+     - not run
+     -
+     -
+     -
+     - S F D
+   * - startup
+     - ff_cold_high
+     - settling 0.5131 us, follow error 1.086 mV
+     - 5 us, 5 mV
+     - met
+     - crossings/startup-ff_cold_high
+     - S F D
+   * - flatness
+     - ss_hot_low
+     - not run
+     -
+     -
+     -
+     - S F D
+   * - flatness
+     - ff_hot_low
+     - not run
+     -
+     -
+     -
+     - S F D
+   * - flatness
+     - ff_hot_wcs
+     - not run
+     -
+     -
+     -
+     - S F D
+   * - flatness
+     - ss_cold_bcs
+     - not run
+     -
+     -
+     -
+     - S F D
+   * - flatness
+     - ff_cold_high
+     - not run
+     -
+     -
+     -
+     - S F D
+
+
+The noise figure misses only the stretch row of 300 uV at every corner, as it does at the locked corners. The track bandwidth at ss_hot_low is the same run as the locked ss_cold corner at 125 C, and it misses the plan's 2.5 GHz there as well.
+
+Failures
+--------
+
+Pedestal match
+~~~~~~~~~~~~~~
+
+The main-to-replica pedestal match misses 2 mV at three crossings: -8.43 mV at ff_cold_high, +3.02 mV at ff_hot_wcs and -2.13 mV at ss_cold_bcs. It is not mended. The replica takes VREF through 4.7 ohm of rsil, and the network and trim loop take it through 400 ohm of rsil, so the replica's source at the switch edge is 4.7 ohm plus 50 ohm in parallel with 400 ohm, while the main switch sees the 50 ohm source alone. Both rsil resistors follow their corner and their 3100 ppm/K coefficient, which moves the replica's source from 45.6 ohm (bcs, -40 C) to 52.6 ohm (wcs, 125 C), and the match moves by 0.5 to 2 mV an ohm, most with ff devices at -40 C. With the two resistors made ideal at their nominal values the match at ff_cold_high was -1.5 mV (scratch deck). Before the pulse timer change ss_cold_bcs gave -0.36 mV, when the dummy drive led the switch edge by 35 ps, which probably hid part of the drift.
+
+A 4 kohm rppd branch with the replica on the pin, and the same rppd at the end of each network arm, held the match within -1.79 to -0.27 mV at all eight corners. It was withdrawn, because the network's vref node, which is also the trim DAC's reference, then sat 60 to 80 mV above the pin by an amount that follows the held level, and the start-up bench no longer settled at the locked corners. The design failures record gives the runs.
+
+Acquisition pulse at 3.0 V and 125 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Before the change the acquisition pulse was 0.91 ns at ff_hot_low and 1.22 ns at ss_hot_low against its 1.5 to 3 ns budget, the dummy drive led the switch edge by 142 and 125 ps and fell only to 1.19 and 0.54 V, the held VIN of 0.3 V went below ground at both, so the pedestal bench printed no figure, and the switch gate overshoot was 54.8 mV at ss_hot_low and 50.17 mV at ff_cold_high (runs crossings_baseline/trigger-* and pedestal-*). The width timer started at in_a, and the slow leading edge of the driver chain used up 2.5 ns of its 2.6 ns at 3.0 V and 125 C. The timer now starts once the driver has turned the switch on, with a smaller timing capacitor. The pulse is 1.66 to 2.26 ns at the five crossings and 1.90 to 1.97 ns at the locked corners, and the dummy lead is at most 24 ps (trigger and pedestal benches above).
+
+The start-up bench's follow error at tt is 0.044 mV after the change, which the sign-off reads as a figure printed without its unit's prefix, so the row shows as not measured there. The figure is right: VOUT moves by 100.00 mV for the 100 mV step.
+
+Locked corners after the change
+-------------------------------
+
+The benches that contain sample_pulse were run again at the three locked corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 34 16 14 20 6
+
+   * - Bench
+     - Corner
+     - Figures
+     - Limits
+     - Verdict
+     - Run
+     - Drawn
+   * - pedestal
+     - tt
+     - match -1.051 mV
+     - 2 mV
+     - met
+     - locked/pedestal-tt
+     - S F D
+   * - pedestal
+     - ss_cold
+     - match -0.932 mV
+     - 2 mV
+     - met
+     - locked/pedestal-ss_cold
+     - S F D
+   * - pedestal
+     - ff_hot
+     - match 0.438 mV
+     - 2 mV
+     - met
+     - locked/pedestal-ff_hot
+     - S F D
+   * - trigger
+     - tt
+     - pulses 1 to 1, overshoot 46.12 mV
+     - 1 pulse, 50 mV
+     - met
+     - locked/trigger-tt
+     - S D
+   * - trigger
+     - ss_cold
+     - pulses 1 to 1, overshoot 40.31 mV
+     - 1 pulse, 50 mV
+     - met
+     - locked/trigger-ss_cold
+     - S D
+   * - trigger
+     - ff_hot
+     - pulses 1 to 1, overshoot 44.62 mV
+     - 1 pulse, 50 mV
+     - met
+     - locked/trigger-ff_hot
+     - S D
+   * - startup
+     - tt
+     - settling 0.6001 us, follow error none
+     - 5 us, 5 mV
+     - follow error read as unitless by the sign-off
+     - locked/startup-tt
+     - S F D
+
+
+Not run
+-------
+
+The command benches (capture, capture_200, coarse and offset) take 30 to 60 minutes a corner and were not run at the crossings, nor was ring_match, whose ten mismatch samples are judged at tt only. The amp and power benches hold no row at these corners, and the logic and flow benches take no analog corner.
