@@ -71,8 +71,8 @@ C {devices/lab_pin.sym} 720 -300 0 0 {name=l31 lab=vdda}
 C {devices/lab_pin.sym} 720 -270 0 0 {name=l32 lab=timer_src}
 T {the current is steered to vssa between pulses, so timer_src never rises to vdda} 400 -400 0 0 0.2 0.2 {}
 T {and dumps no charge into CT when the pulse starts} 400 -380 0 0 0.2 0.2 {}
-T {the ramp starts once the driver has turned the switch on, not at in_a, because the slow leading edge} 400 -360 0 0 0.2 0.2 {}
-T {of the driver chain took 2.5 of the 2.6 ns timer at ff, 3.0 V and 125 C; CT holds its level after the pulse until in_b resets it} 400 -340 0 0 0.2 0.2 {}
+T {the ramp starts once the driver has turned the switch on, not at in_a, because the driver chain's slow leading edge} 400 -360 0 0 0.2 0.2 {}
+T {took 2.5 of a 2.6 ns timer at ff, 3.0 V and 125 C. After the pulse CT holds its level until in_b resets it} 400 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 -150 0 0 {name=MPS l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
