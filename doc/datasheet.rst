@@ -318,6 +318,8 @@ The table of results, with the run that made each figure, is kept in the README,
 
 The curves are drawn by ``make curves``, which runs their benches outside CI, two at a time, into build/signoff/curves and then plots them. The aperture curve takes the run of ``make datasheet-runs``, and the offset curve takes the values of a signoff run that holds the offset rows. Each picture names its runs and its netlist in a line below the plot.
 
+The shortest benches at the crossings of the supply and temperature ranges that those three corners leave out are given in :doc:`crossings`.
+
 Plots
 -----
 

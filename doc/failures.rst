@@ -202,3 +202,11 @@ The entries at 0, 0.1, 0.7 and 1 of the span, placed for the bend at tt, left th
 The 200 MHz capture on the capture's own table
 ----------------------------------------------
 The 200 MHz capture had its own survey, table and model decks, about as much CPU as a whole capture. Run instead over the first 5 ns of the 100 MHz capture's table, in the same command, it gave a model difference of 2.15 mV at tt against 2 mV, with its sampling instants 22.3 ps from their table times (capture run cm_tt), where its own table had given 1.59 mV and 15.3 ps (run capture_200_tt). The first 5 ns fell across the long stretch between the entries at 0.1 and 0.7 of the span. Offline on the path sweeps, an entry at 0.4 brings that stretch to about 4 ps at tt and 10 ps at ff_hot and leaves the whole span at 15 to 18 ps, for one more ring deck a corner. With that entry the capture gave 26.6, 26.9 and 18.9 ps at tt, ss_cold and ff_hot and model differences of 1.21 to 1.42 mV, and the 200 MHz capture 12.1, 17.2 and 10.3 ps and 1.05 to 1.30 mV (runs c5_*, drawn cells extracted).
+
+VREF branch in rppd, withdrawn
+------------------------------
+The crossing runs confirmed the rsil branch's drift: the pedestal match was -8.73 mV at ff, 3.6 V, -40 C with bcs passives and +3.09 mV at ff, 3.6 V, 125 C with wcs passives (pedestal bench, runs crossings_baseline/pedestal-ff_cold_high and pedestal-ff_hot_wcs). With the nominal 4.7 and 400 ohm as ideal resistors the first gave -1.5 mV, so the drift was the branch's and not the switches'. A 4 kohm rppd branch (1 by 15.2 um, 170 ppm/K) with the replica on the pin, and the same rppd at the end of each network arm so that the branch's drop stayed out of VOUT, held the match within -1.79 to -0.27 mV at the eight corners with a 0.6 pF branch capacitor (runs final_rppd/pedestal-*). A 2.4 pF capacitor there set a pole-zero pair near 17 MHz in the network's transfer and took the closed loop to 11.72 MHz at ss and 125 C (run crossings_2p4/stability-ss_hot_low), and 0.24 pF left -2.12 mV of match at ff and -40 C. The branch carries the vref arm's current, so the network's vref node, which is also the trim DAC's reference, sat 60 to 80 mV above the pin by an amount that follows the held level. The start-up bench then never settled at tt, ss_cold and ff_hot (settle_us 6.29 against 5 us, runs final_rppd/startup-ss_cold and startup-ff_hot, and startup-tt-oldtimer with the earlier pulse timer) with VOUT inside its band, and of the bench's bias bands only the DAC gate's depends on that node. The change was withdrawn; the DAC's reference must be taken apart from the branch before it is tried again.
+
+Acquisition pulse at 3.0 V and 125 C
+------------------------------------
+At 3.0 V and 125 C the acquisition pulse was 0.91 ns with ff devices and 1.22 ns with ss devices against its 1.5 to 3 ns budget (trigger bench, runs crossings_baseline/trigger-ff_hot_low and trigger-ss_hot_low). phib then led phi by 142 ps and fell only to 1.19 V during the pulse, the pedestal grew to -242 mV at 1.2 V, and the held VIN of 0.3 V went below ground, so the pedestal bench printed no figure there, and the switch gate overshoot reached 54.8 mV at ss. The width timer started at in_a, while the leading edge of the driver chain (window pulled down through two 2 um NMOS in series, then a 20 um PMOS into 212 um of gate) took 2.5 ns of the 2.6 ns timer, and the timer itself shortens with the supply through its inverter's trip point. The timer's steering switches now take drive_b and drive_a, so the ramp starts once the driver has turned the switch on, and CT is 4.77 um square. That gives 1.66 to 2.25 ns and at most 24 ps of phib lead at the eight corners (scratch decks of the trigger path, second trigger), and 41 to 49.6 mV of overshoot (runs crossings/trigger-*).
