@@ -64,11 +64,9 @@ abridge_out [count15_d count14_d count13_d count12_d count11_d count10_d count9_
 + [count15 count14 count13 count12 count11 count10 count9 count8
 + count7 count6 count5 count4 count3 count2 count1 count0 overflow done] to_level
 
-* trapezoidal steps of at most 150 ps shorten every period by a fixed 50 ps or so against a
-* 60 ps ceiling, the same at 60 and 105 ns, so the table moves by a constant that the capture
-* removes, at about 30% less cost
-* reltol 1e-3 lengthens the period by 78 ps at 50 ns and 76 ps at 144 ns (tt, 16 periods,
-* against 1e-4), again a constant, for a third less CPU
+* trapezoidal steps with reltol 1e-3 and at most 300 ps lengthen the period by 140 ps at 50 ns
+* and 163 ps at 144 ns (tt, 16 periods, against reltol 1e-4 and 150 ps steps), so the table moves
+* by a constant that the capture removes, with a slope error of 0.03%, at half the CPU
 .option method=trap reltol=1e-3
 
 .control
@@ -81,7 +79,7 @@ let ring_periods = 2^(periods_value + 3)
 let t_stop = 200e-9 + (ring_periods + 4)*300e-9
 save ring_out done overflow count15 count14 count13 count12 count11 count10 count9 count8 count7 count6 count5 count4 count3 count2 count1 count0
 stop when v(done) gt 0.6
-tran 50p $&t_stop 0 150p
+tran 50p $&t_stop 0 300p
 let last = length(time) - 1
 let done_bit = v(done)[last] gt 0.6
 let overflow_bit = v(overflow)[last] gt 0.6
