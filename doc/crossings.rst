@@ -101,70 +101,70 @@ Every figure below is from a simulation with the sampler (S), the follower pair 
    * - pedestal
      - ss_hot_low
      - match 1.052 mV
-     - 2 mV
+     - -2 to 2 mV
      - met
      - crossings/pedestal-ss_hot_low
      - S F D
    * - pedestal
      - ff_hot_low
      - match 0.432 mV
-     - 2 mV
+     - -2 to 2 mV
      - met
      - crossings/pedestal-ff_hot_low
      - S F D
    * - pedestal
      - ff_hot_wcs
      - match 3.024 mV
-     - 2 mV
+     - -2 to 2 mV
      - pedestal_match missed
      - crossings/pedestal-ff_hot_wcs
      - S F D
    * - pedestal
      - ss_cold_bcs
      - match -2.127 mV
-     - 2 mV
+     - -2 to 2 mV
      - pedestal_match missed
      - crossings/pedestal-ss_cold_bcs
      - S F D
    * - pedestal
      - ff_cold_high
      - match -8.425 mV
-     - 2 mV
+     - -2 to 2 mV
      - pedestal_match missed
      - crossings/pedestal-ff_cold_high
      - S F D
    * - trigger
      - ss_hot_low
-     - pulses 1 to 1, overshoot 46.81 mV
-     - 1 pulse, 50 mV
+     - pulses 1 to 1, overshoot 46.81 mV, pulse 2.24 ns
+     - 1 pulse, 50 mV, 1.5 to 3 ns (budget)
      - met
      - crossings/trigger-ss_hot_low
      - S D
    * - trigger
      - ff_hot_low
-     - pulses 1 to 1, overshoot 41.14 mV
-     - 1 pulse, 50 mV
+     - pulses 1 to 1, overshoot 41.14 mV, pulse 1.84 ns
+     - 1 pulse, 50 mV, 1.5 to 3 ns (budget)
      - met
      - crossings/trigger-ff_hot_low
      - S D
    * - trigger
      - ff_hot_wcs
-     - pulses 1 to 1, overshoot 47.84 mV
-     - 1 pulse, 50 mV
+     - pulses 1 to 1, overshoot 47.84 mV, pulse 2.26 ns
+     - 1 pulse, 50 mV, 1.5 to 3 ns (budget)
      - met
      - crossings/trigger-ff_hot_wcs
      - S D
    * - trigger
      - ss_cold_bcs
-     - pulses 1 to 1, overshoot 42.54 mV
-     - 1 pulse, 50 mV
+     - pulses 1 to 1, overshoot 42.54 mV, pulse 1.66 ns
+     - 1 pulse, 50 mV, 1.5 to 3 ns (budget)
      - met
      - crossings/trigger-ss_cold_bcs
      - S D
    * - trigger
      - ff_cold_high
-     - pulses 1 to 1, overshoot 49.61 mV
-     - 1 pulse, 50 mV
+     - pulses 1 to 1, overshoot 49.61 mV, pulse 1.71 ns
+     - 1 pulse, 50 mV, 1.5 to 3 ns (budget)
      - met
      - crossings/trigger-ff_cold_high
      - S D
@@ -275,38 +275,38 @@ Every figure below is from a simulation with the sampler (S), the follower pair 
      - S D
    * - linearity
      - ss_hot_low
-     - not run
-     -
-     -
-     -
+     - deviation 4.664 mV
+     - 8 mV
+     - met
+     - crossings/linearity-ss_hot_low
      - S F D
    * - linearity
      - ff_hot_low
-     - no figure
-     - 
-     - failed to run
+     - deviation 5.862 mV
+     - 8 mV
+     - met
      - crossings/linearity-ff_hot_low
      - S F D
    * - linearity
      - ff_hot_wcs
-     - not run
-     -
-     -
-     -
+     - deviation 3.676 mV
+     - 8 mV
+     - met
+     - crossings/linearity-ff_hot_wcs
      - S F D
    * - linearity
      - ss_cold_bcs
-     - not run
-     -
-     -
-     -
+     - deviation 5.478 mV
+     - 8 mV
+     - met
+     - crossings/linearity-ss_cold_bcs
      - S F D
    * - linearity
      - ff_cold_high
-     - not run
-     -
-     -
-     -
+     - deviation 5.13 mV
+     - 8 mV
+     - met
+     - crossings/linearity-ff_cold_high
      - S F D
    * - startup
      - ss_hot_low
@@ -324,17 +324,17 @@ Every figure below is from a simulation with the sampler (S), the follower pair 
      - S F D
    * - startup
      - ff_hot_wcs
-     - no figure
-     - 
-     - failed to run
+     - settling 0.6213 us, follow error 0.825 mV
+     - 5 us, 5 mV
+     - met
      - crossings/startup-ff_hot_wcs
      - S F D
    * - startup
      - ss_cold_bcs
-     - not run
-     -
-     -
-     -
+     - settling 0.5845 us, follow error 0.436 mV
+     - 5 us, 5 mV
+     - met
+     - crossings/startup-ss_cold_bcs
      - S F D
    * - startup
      - ff_cold_high
@@ -345,38 +345,38 @@ Every figure below is from a simulation with the sampler (S), the follower pair 
      - S F D
    * - flatness
      - ss_hot_low
-     - not run
-     -
-     -
-     -
+     - lowest 0.9849, highest 1.006
+     - 0.97, 1.03
+     - met
+     - crossings/flatness-ss_hot_low
      - S F D
    * - flatness
      - ff_hot_low
-     - not run
-     -
-     -
-     -
+     - lowest 0.9837, highest 1.016
+     - 0.97, 1.03
+     - met
+     - crossings/flatness-ff_hot_low
      - S F D
    * - flatness
      - ff_hot_wcs
-     - not run
-     -
-     -
-     -
+     - lowest 0.9847, highest 1.007
+     - 0.97, 1.03
+     - met
+     - crossings/flatness-ff_hot_wcs
      - S F D
    * - flatness
      - ss_cold_bcs
-     - not run
-     -
-     -
-     -
+     - lowest 0.9833, highest 1.009
+     - 0.97, 1.03
+     - met
+     - crossings/flatness-ss_cold_bcs
      - S F D
    * - flatness
      - ff_cold_high
-     - not run
-     -
-     -
-     -
+     - lowest 0.9831, highest 1.007
+     - 0.97, 1.03
+     - met
+     - crossings/flatness-ff_cold_high
      - S F D
 
 
@@ -395,7 +395,7 @@ A 4 kohm rppd branch with the replica on the pin, and the same rppd at the end o
 Acquisition pulse at 3.0 V and 125 C
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Before the change the acquisition pulse was 0.91 ns at ff_hot_low and 1.22 ns at ss_hot_low against its 1.5 to 3 ns budget, the dummy drive led the switch edge by 142 and 125 ps and fell only to 1.19 and 0.54 V, the held VIN of 0.3 V went below ground at both, so the pedestal bench printed no figure, and the switch gate overshoot was 54.8 mV at ss_hot_low and 50.17 mV at ff_cold_high (runs crossings_baseline/trigger-* and pedestal-*). The width timer started at in_a, and the slow leading edge of the driver chain used up 2.5 ns of its 2.6 ns at 3.0 V and 125 C. The timer now starts once the driver has turned the switch on, with a smaller timing capacitor. The pulse is 1.66 to 2.26 ns at the five crossings and 1.90 to 1.97 ns at the locked corners, and the dummy lead is at most 24 ps (trigger and pedestal benches above).
+Before the change the acquisition pulse was 0.91 ns at ff_hot_low and 1.22 ns at ss_hot_low against its 1.5 to 3 ns budget, the dummy drive led the switch edge by 142 and 125 ps and fell only to 1.19 and 0.54 V, the held VIN of 0.3 V went below ground at both, so the pedestal bench printed no figure, and the switch gate overshoot was 54.8 mV at ss_hot_low and 50.17 mV at ff_cold_high (runs crossings_baseline/trigger-* and pedestal-*). The width timer started at in_a, and the slow leading edge of the driver chain used up 2.5 ns of its 2.6 ns at 3.0 V and 125 C. The timer now starts once the driver has turned the switch on, with a smaller timing capacitor. The pulse is 1.66 to 2.26 ns at the five crossings and 1.90 to 1.97 ns at the locked corners, and the dummy lead is at most 24 ps (trigger and pedestal benches above). The sampling instant, which is the pulse's falling edge, moves by -0.21 to +0.39 ns at a given corner (scratch decks of the trigger path). That is one constant for each corner, which the delay table's constant takes out, but the capture, aperture and ring_match benches have not been run with the new timer.
 
 The start-up bench's follow error at tt is 0.044 mV after the change, which the sign-off reads as a figure printed without its unit's prefix, so the row shows as not measured there. The figure is right: VOUT moves by 100.00 mV for the 100 mV step.
 
@@ -418,51 +418,114 @@ The benches that contain sample_pulse were run again at the three locked corners
    * - pedestal
      - tt
      - match -1.051 mV
-     - 2 mV
+     - -2 to 2 mV
      - met
      - locked/pedestal-tt
      - S F D
    * - pedestal
      - ss_cold
      - match -0.932 mV
-     - 2 mV
+     - -2 to 2 mV
      - met
      - locked/pedestal-ss_cold
      - S F D
    * - pedestal
      - ff_hot
      - match 0.438 mV
-     - 2 mV
+     - -2 to 2 mV
      - met
      - locked/pedestal-ff_hot
      - S F D
    * - trigger
      - tt
-     - pulses 1 to 1, overshoot 46.12 mV
-     - 1 pulse, 50 mV
+     - pulses 1 to 1, overshoot 46.12 mV, pulse 1.92 ns
+     - 1 pulse, 50 mV, 1.5 to 3 ns (budget)
      - met
      - locked/trigger-tt
      - S D
    * - trigger
      - ss_cold
-     - pulses 1 to 1, overshoot 40.31 mV
-     - 1 pulse, 50 mV
+     - pulses 1 to 1, overshoot 40.31 mV, pulse 1.90 ns
+     - 1 pulse, 50 mV, 1.5 to 3 ns (budget)
      - met
      - locked/trigger-ss_cold
      - S D
    * - trigger
      - ff_hot
-     - pulses 1 to 1, overshoot 44.62 mV
-     - 1 pulse, 50 mV
+     - pulses 1 to 1, overshoot 44.62 mV, pulse 1.97 ns
+     - 1 pulse, 50 mV, 1.5 to 3 ns (budget)
      - met
      - locked/trigger-ff_hot
      - S D
+   * - delay
+     - tt
+     - no figure
+     - 
+     - failed to run
+     - locked/delay-tt
+     - S D
+   * - delay
+     - ss_cold
+     - span 25.29 ns
+     - 20 ns
+     - met
+     - locked/delay-ss_cold
+     - S D
+   * - delay
+     - ff_hot
+     - no figure
+     - 
+     - failed to run
+     - locked/delay-ff_hot
+     - S D
+   * - linearity
+     - tt
+     - deviation 5.033 mV
+     - 8 mV
+     - met
+     - locked/linearity-tt
+     - S F D
+   * - linearity
+     - ss_cold
+     - deviation 3.859 mV
+     - 8 mV
+     - met
+     - locked/linearity-ss_cold
+     - S F D
+   * - linearity
+     - ff_hot
+     - deviation 4.107 mV
+     - 8 mV
+     - met
+     - locked/linearity-ff_hot
+     - S F D
    * - startup
      - tt
      - settling 0.6001 us, follow error none
      - 5 us, 5 mV
      - follow error read as unitless by the sign-off
      - locked/startup-tt
+     - S F D
+   * - startup
+     - ss_cold
+     - settling 0.6616 us, follow error 1.281 mV
+     - 5 us, 5 mV
+     - met
+     - locked/startup-ss_cold
+     - S F D
+   * - startup
+     - ff_hot
+     - settling 0.5275 us, follow error 0.31 mV
+     - 5 us, 5 mV
+     - met
+     - locked/startup-ff_hot
+     - S F D
+   * - flatness
+     - tt
+     - lowest 0.9842, highest 1.007
+     - 0.97, 1.03
+     - met
+     - locked/flatness-tt
      - S F D
 
 
