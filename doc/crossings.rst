@@ -50,7 +50,7 @@ The track and stability benches sweep -40, 27 and 125 C, and the noise bench run
 Results
 -------
 
-Every figure below is from a simulation with the sampler (S), the follower pair (F) and the delay cell (D) taken from their extracted layout wherever the bench uses them, as the Drawn column lists, and every other cell from its schematic. The run folders are under build/ of the worktree. The stability, noise and track benches contain no sample_pulse, so their runs were made before the pulse timer change described below and were not repeated. Each verdict is the sign-off's own, from ``signoff sim``, and the limits are the specification's with the plan's margin in parentheses where a row holds it.
+Every figure below is from a simulation with the sampler (S), the follower pair (F) and the delay cell (D) taken from their extracted layout wherever the bench uses them, as the Drawn column lists, and every other cell from its schematic. The run folders are under build/, and scratch runs under build/scratch/. The stability, noise and track benches contain no sample_pulse, so their runs were made before the pulse timer change described below and were not repeated. Each verdict is the sign-off's own, from ``signoff sim``, and the limits are the specification's with the plan's margin in parentheses where a row holds it.
 
 .. list-table::
    :header-rows: 1
@@ -390,12 +390,12 @@ Pedestal match
 
 The main-to-replica pedestal match misses 2 mV at three crossings: -8.43 mV at ff_cold_high, +3.02 mV at ff_hot_wcs and -2.13 mV at ss_cold_bcs. It is not mended. The replica takes VREF through 4.7 ohm of rsil, and the network and trim loop take it through 400 ohm of rsil, so the replica's source at the switch edge is 4.7 ohm plus 50 ohm in parallel with 400 ohm, while the main switch sees the 50 ohm source alone. Both rsil resistors follow their corner and their 3100 ppm/K coefficient, which moves the replica's source from 45.6 ohm (bcs, -40 C) to 52.6 ohm (wcs, 125 C), and the match moves by 0.5 to 2 mV an ohm, most with ff devices at -40 C. With the two resistors made ideal at their nominal values the match at ff_cold_high was -1.5 mV (scratch deck). Before the pulse timer change ss_cold_bcs gave -0.36 mV, when the dummy drive led the switch edge by 35 ps, which probably hid part of the drift.
 
-A 4 kohm rppd branch with the replica on the pin, and the same rppd at the end of each network arm, held the match within -1.79 to -0.27 mV at all eight corners. It was withdrawn, because the network's vref node, which is also the trim DAC's reference, then sat 60 to 80 mV above the pin by an amount that follows the held level, and the start-up bench no longer settled at the locked corners. The design failures record gives the runs.
+A 4 kohm rppd branch with the replica on the pin, and the same rppd at the end of each network arm, held the match within -1.79 to -0.27 mV at all eight corners. It was withdrawn, because the network's vref node, which is also the trim DAC's reference, then sat 60 to 80 mV above the pin by an amount that follows the held level, and the start-up bench no longer settled at the locked corners. The runs are named in Design failures, section "VREF branch in rppd, withdrawn".
 
 Acquisition pulse at 3.0 V and 125 C
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Before the change the acquisition pulse was 0.91 ns at ff_hot_low and 1.22 ns at ss_hot_low against its 1.5 to 3 ns budget, the dummy drive led the switch edge by 142 and 125 ps and fell only to 1.19 and 0.54 V, the held VIN of 0.3 V went below ground at both, so the pedestal bench printed no figure, and the switch gate overshoot was 54.8 mV at ss_hot_low and 50.17 mV at ff_cold_high (runs crossings_baseline/trigger-* and pedestal-*). The width timer started at in_a, and the slow leading edge of the driver chain used up 2.5 ns of its 2.6 ns at 3.0 V and 125 C. The timer now starts once the driver has turned the switch on, with a smaller timing capacitor. The pulse is 1.66 to 2.26 ns at the five crossings and 1.90 to 1.97 ns at the locked corners, and the dummy lead is at most 24 ps (trigger and pedestal benches above). The sampling instant, which is the pulse's falling edge, moves by -0.21 to +0.39 ns at a given corner (scratch decks of the trigger path). That is one constant for each corner, which the delay table's constant takes out, but the capture, aperture and ring_match benches have not been run with the new timer.
+Before the change the acquisition pulse was 0.91 ns at ff_hot_low and 1.22 ns at ss_hot_low against its 1.5 to 3 ns budget, the dummy drive led the switch edge by 142 and 125 ps and fell only to 1.19 and 0.54 V, the held VIN of 0.3 V went below ground at both, so the pedestal bench printed no figure, and the switch gate overshoot was 54.8 mV at ss_hot_low and 50.17 mV at ff_cold_high (runs scratch/crossings_baseline/trigger-* and pedestal-*). The width timer started at in_a, and the slow leading edge of the driver chain used up 2.5 ns of its 2.6 ns at 3.0 V and 125 C. The timer now starts once the driver has turned the switch on, with a smaller timing capacitor. The pulse is 1.66 to 2.26 ns at the five crossings and 1.90 to 1.97 ns at the locked corners, and the dummy lead is at most 24 ps (trigger and pedestal benches above). The sampling instant, which is the pulse's falling edge, moves by -0.21 to +0.39 ns at a given corner (scratch decks of the trigger path). That is one constant for each corner, which the delay table's constant takes out, but the capture, aperture and ring_match benches have not been run with the new timer.
 
 The start-up bench's follow error at tt is 0.044 mV after the change, which the sign-off reads as a figure printed without its unit's prefix, so the row shows as not measured there. The figure is right: VOUT moves by 100.00 mV for the 100 mV step.
 
@@ -459,9 +459,9 @@ The benches that contain sample_pulse were run again at the three locked corners
      - S D
    * - delay
      - tt
-     - no figure
-     - 
-     - failed to run
+     - span 27.77 ns
+     - 20 ns
+     - met
      - locked/delay-tt
      - S D
    * - delay
@@ -473,9 +473,9 @@ The benches that contain sample_pulse were run again at the three locked corners
      - S D
    * - delay
      - ff_hot
-     - no figure
-     - 
-     - failed to run
+     - span 29.36 ns
+     - 20 ns
+     - met
      - locked/delay-ff_hot
      - S D
    * - linearity
@@ -526,6 +526,20 @@ The benches that contain sample_pulse were run again at the three locked corners
      - 0.97, 1.03
      - met
      - locked/flatness-tt
+     - S F D
+   * - flatness
+     - ss_cold
+     - lowest 0.9852, highest 1.006
+     - 0.97, 1.03
+     - met
+     - locked/flatness-ss_cold
+     - S F D
+   * - flatness
+     - ff_hot
+     - lowest 0.9835, highest 1.018
+     - 0.97, 1.03
+     - met
+     - locked/flatness-ff_hot
      - S F D
 
 
