@@ -501,9 +501,9 @@ The benches that contain sample_pulse were run again at the three locked corners
      - S F D
    * - startup
      - tt
-     - settling 0.6001 us, follow error none
+     - settling 0.6001 us, follow error 0.044 mV
      - 5 us, 5 mV
-     - follow error read as unitless by the sign-off
+     - settling met, follow error read as unitless by the sign-off
      - locked/startup-tt
      - S F D
    * - startup
