@@ -190,3 +190,11 @@ The plan put the network at 10 kohm at its lowest corner, but with the 40 um fol
 Table entries over the resized cell's knee
 ------------------------------------------
 With the resized delay cell the survey from 0.6 to 2.0 V reached 20.83 ns at tt, exactly the 12.5 ns that the span needs, so the capture stopped (run capn_tt). With the survey taken to 2.1 V, the top of VANALOG at 3.0 V, four entries spread evenly in delay left the sampling instants 78 ps from their table times at tt (timing_error_ps, run capn_tt), while ss_cold gave 33 ps (run capn_ss_cold). The path's slope rises from 6.9 to 9.6 ns/V over the first 0.6 V of the span at tt and then falls slowly, and the cubic through four even entries misses that bend. Offline, on that run's own path delays, even entries gave 74 ps and entries at 0, 0.1, 0.7 and 1 of the span gave 18 ps at tt and 10 ps at ss_cold, so the table now places its second entry close to the first at no extra ring time.
+
+Looser tolerances for the offset readings
+-----------------------------------------
+With reltol 1e-3 in the offset session, ngspice took 3780 accepted time points in place of 8815, but the trim readings moved by up to 3.1 mV and the code went from 10 to 11 at tt (offset bench, scratch run e1_reltol, 27 C). Keeping reltol at 1e-4 and raising trtol to 25 or 70 moved them by 0.8 and 2.8 mV, so it is the step size and not the Newton tolerance that sets them: the held charge depends on how finely the switch's turn-off is integrated. A 5 ns maximum step saved only 4% of the time points, because nearly all of them fall within 15 ns of each trigger. Every reading keeps the project's tolerances and the 1 ns step.
+
+Trim levels in one transient
+----------------------------
+Reading 1.4 V after 1.0 V in one transient, with VIN changed as the next pulse opened, gave trim code 9 in place of 10 at ss_cold (offset bench, scratch run n_ss, two triggers a level) and so moved the trimmed offset by 1.9 mV. At 1.4 V the reading still moves by about 0.6 mV a trigger at that corner, from above after the operating point and from below after 1.0 V, and the fit sits close to a code boundary. Each trim level now keeps its own operating point, which gives the same code as before, and only the two readings at 1.2 V share a transient.

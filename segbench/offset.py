@@ -13,6 +13,11 @@ from .spice import Corner, Session, SimulationError, measure, run_command
 # a mid capture step; the delay does not matter at a DC input
 VANALOG = 0.5
 
+# the trimmed reading follows the mid-code one in the same run, and the code step carries over a few
+# acquisitions through the followers, so a third trigger keeps it within 0.08 mV of a reading
+# taken from its own operating point
+TRIMMED_TRIGGERS = 3
+
 
 def reading_before(session, pulse):
     """VOUT 1 ns before that acquisition pulse opens."""
@@ -49,7 +54,7 @@ def main():
         set_temperature(session, corner.temp)
         session.command(f"alter vdc dc = {VREF}")
         untrimmed_pulse = VREF_TRIGGERS + 1
-        trimmed_pulse = untrimmed_pulse + VREF_TRIGGERS
+        trimmed_pulse = untrimmed_pulse + TRIMMED_TRIGGERS
         stop_ns = FIRST_TRIGGER_NS + trimmed_pulse * TRIGGER_PERIOD_NS
         transient(session, stop_ns, until_pulse=untrimmed_pulse, max_step_ps=DC_MAX_STEP_PS)
         untrimmed_mv = 1e3 * (reading_before(session, untrimmed_pulse) - VREF)
