@@ -193,7 +193,7 @@ With the resized delay cell the survey from 0.6 to 2.0 V reached 20.83 ns at tt,
 
 Looser tolerances for the offset readings
 -----------------------------------------
-With reltol 1e-3 in the offset session, ngspice took 3780 accepted time points in place of 8815, but the trim readings moved by up to 3.1 mV and the code went from 10 to 11 at tt (offset bench, scratch run e1_reltol, 27 C). Keeping reltol at 1e-4 and raising trtol to 25 or 70 moved them by 0.8 and 2.8 mV, so it is the step size and not the Newton tolerance that sets them: the held charge depends on how finely the switch's turn-off is integrated. A 5 ns maximum step saved only 4% of the time points, because nearly all of them fall within 15 ns of each trigger. Every reading keeps the project's tolerances and the 1 ns step.
+With reltol 1e-3 in the offset session, ngspice took 3780 accepted time points in place of 8815, but the trim readings moved by up to 2.5 mV and the code went from 10 to 11 at tt (offset bench, scratch run e1_reltol, 27 C). Keeping reltol at 1e-4 and raising trtol to 25 or 70 moved them by 0.8 and 2.8 mV, so it is the step size and not the Newton tolerance that sets them: the held charge depends on how finely the switch's turn-off is integrated. A 5 ns maximum step saved only 4% of the time points, because nearly all of them fall within 15 ns of each trigger. Every reading keeps the project's tolerances and the 1 ns step.
 
 Trim levels in one transient
 ----------------------------
