@@ -88,6 +88,8 @@ while point < 3
   alterparam ring_on = 0
   alterparam trig_on = 1
   reset
+  * the path keeps the project's reltol, set again so that the ring's looser one never reaches it
+  option reltol=1e-4
   tran 20p 190n 0 200p
   let trig4 = -1
   let closed4 = -1
@@ -114,13 +116,16 @@ while point < 3
   let path_analog = analog_mean
   let path_plage = plage_mean
 
-  * ring alone, four periods of about six stage delays, each about the path delay less 3 ns:
-  * the period over two after the first, and the controls over each slow edge of the wave
-  * that follows the second rise of ring_out
+  * ring alone up to its fourth rise, which comes about 12 ns plus 18 stage delays after the
+  * enable, each stage about the path delay less 3.5 ns: the period over two after the first,
+  * and the controls over each slow edge of the wave that follows the second rise of ring_out
   alterparam ring_on = 1
   alterparam trig_on = 0
   reset
-  let ring_stop = (20 + 26 * (path_ns - 3)) * 1e-9
+  let ring_stop = (20 + 19 * (path_ns - 3)) * 1e-9
+  * at reltol 1e-3 every ring stage reads 16 to 20 ps longer over the three levels, a shift that
+  * the single constant takes up, and the deck takes about a quarter less CPU
+  option reltol=1e-3
   tran 20p $&ring_stop 0 200p
   let edge2 = -1
   let edge4 = -1
