@@ -198,3 +198,7 @@ With reltol 1e-3 in the offset session, ngspice took 3780 accepted time points i
 Trim levels in one transient
 ----------------------------
 Reading 1.4 V after 1.0 V in one transient, with VIN changed as the next pulse opened, gave trim code 9 in place of 10 at ss_cold (offset bench, scratch run n_ss, two triggers a level) and so moved the trimmed offset by 1.9 mV. At 1.4 V the reading still moves by about 0.6 mV a trigger at that corner, from above after the operating point and from below after 1.0 V, and the fit sits close to a code boundary. Each trim level now keeps its own operating point, which gives the same code as before, and only the two readings at 1.2 V share a transient.
+
+Looser tolerance for the whole ring_match deck
+----------------------------------------------
+With reltol 1e-3 for both the path and the ring runs, ring_match took about half the CPU, but ring_path_error_ps went from 7.97 and 17.29 ps to 14.89 and 37.87 ps on the first two mismatch samples at tt (scratch run rm_rt, schematic). The ring's stage delay moved by a nearly constant 15 to 20 ps, while the path's moved by -21 to +27 ps from level to level, because the path's single edge depends on the step at which the delay cell's ramp trips. The path runs now keep reltol 1e-4 and only the ring runs take 1e-3.
