@@ -201,4 +201,4 @@ Reading 1.4 V after 1.0 V in one transient, with VIN changed as the next pulse o
 
 Looser tolerance for the whole ring_match deck
 ----------------------------------------------
-With reltol 1e-3 for both the path and the ring runs, ring_match took about half the CPU, but ring_path_error_ps went from 7.97 and 17.29 ps to 14.89 and 37.87 ps on the first two mismatch samples at tt (scratch run rm_rt, schematic). The ring's stage delay moved by a nearly constant 15 to 20 ps, while the path's moved by -21 to +27 ps from level to level, because the path's single edge depends on the step at which the delay cell's ramp trips. The path runs now keep reltol 1e-4 and only the ring runs take 1e-3.
+With reltol 1e-3 for both the path and the ring runs, ring_match took about half the CPU, but ring_path_error_ps went from 7.97 and 17.29 ps to 14.89 and 37.87 ps on the first two mismatch samples at tt (scratch run rm_rt, schematic). The ring's stage delay moved by a nearly constant 15 to 20 ps, while the path's moved by -21 to +27 ps from level to level, which no single constant takes up. The path runs now keep reltol 1e-4 and only the ring runs take 1e-3.
