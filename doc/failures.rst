@@ -197,7 +197,7 @@ With reltol 1e-3 in the offset session, ngspice took 3780 accepted time points i
 
 Trim levels in one transient
 ----------------------------
-Reading 1.4 V after 1.0 V in one transient, with VIN changed as the next pulse opened, gave trim code 9 in place of 10 at ss_cold (offset bench, scratch run n_ss, two triggers a level) and so moved the trimmed offset by 1.9 mV. At 1.4 V the reading still moves by about 0.6 mV a trigger at that corner, from above after the operating point and from below after 1.0 V, and the fit sits close to a code boundary. Each trim level now keeps its own operating point, which gives the same code as before, and only the two readings at 1.2 V share a transient.
+Reading 1.4 V after 1.0 V in one transient, with VIN changed as the next pulse opened, gave trim code 9 in place of 10 at ss_cold (offset bench, scratch run n_ss, two triggers a level) and so moved the trimmed offset by 1.9 mV. At 1.4 V the reading still moves by about 0.6 mV a trigger at that corner, from above after the operating point and from below after 1.0 V, and the fitted offset went from 12.12 to 12.45 mV, across the 12.35 mV boundary between codes 10 and 9. Each trim level now keeps its own operating point, which gives the same code as before, and only the two readings at 1.2 V share a transient.
 
 Looser tolerance for the whole ring_match deck
 ----------------------------------------------
