@@ -116,8 +116,8 @@ while point < 3
   let path_analog = analog_mean
   let path_plage = plage_mean
 
-  * ring alone up to its fourth rise, which comes about 12 ns plus 18 stage delays after the
-  * enable, each stage about the path delay less 3.5 ns: the period over two after the first,
+  * ring alone up to its fourth rise, which comes about 12 ns plus 18 stage delays from the
+  * start, each stage about the path delay less 3.5 ns: the period over two after the first,
   * and the controls over each slow edge of the wave that follows the second rise of ring_out
   alterparam ring_on = 1
   alterparam trig_on = 0
