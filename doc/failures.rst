@@ -210,3 +210,15 @@ The crossing runs confirmed the rsil branch's drift: the pedestal match was -8.7
 Acquisition pulse at 3.0 V and 125 C
 ------------------------------------
 At 3.0 V and 125 C the acquisition pulse was 0.91 ns with ff devices and 1.22 ns with ss devices against its 1.5 to 3 ns budget (trigger bench, runs crossings_baseline/trigger-ff_hot_low and trigger-ss_hot_low). phib then led phi by 142 ps and fell only to 1.19 V during the pulse, the pedestal grew to -242 mV at 1.2 V, and the held VIN of 0.3 V went below ground, so the pedestal bench printed no figure there, and the switch gate overshoot reached 54.8 mV at ss. The width timer started at in_a, while the leading edge of the driver chain (window pulled down through two 2 um NMOS in series, then a 20 um PMOS into 212 um of gate) took 2.5 ns of the 2.6 ns timer, and the timer itself shortens with the supply through its inverter's trip point. The timer's steering switches now take drive_b and drive_a, so the ramp starts once the driver has turned the switch on, and CT is 4.77 um square. That gives 1.66 to 2.25 ns and at most 24 ps of phib lead at the eight corners (scratch decks of the trigger path, second trigger), and 41 to 49.6 mV of overshoot (runs crossings/trigger-*).
+
+Looser tolerances for the offset readings
+-----------------------------------------
+With reltol 1e-3 in the offset session, ngspice took 3780 accepted time points in place of 8815, but the trim readings moved by up to 2.5 mV and the code went from 10 to 11 at tt (offset bench, scratch run e1_reltol, 27 C). Keeping reltol at 1e-4 and raising trtol to 25 or 70 moved them by 0.8 and 2.8 mV, so it is the step size and not the Newton tolerance that sets them: the held charge depends on how finely the switch's turn-off is integrated. A 5 ns maximum step saved only 4% of the time points, because nearly all of them fall within 15 ns of each trigger. Every reading keeps the project's tolerances and the 1 ns step.
+
+Trim levels in one transient
+----------------------------
+Reading 1.4 V after 1.0 V in one transient, with VIN changed as the next pulse opened, gave trim code 9 in place of 10 at ss_cold (offset bench, scratch run n_ss, two triggers a level) and so moved the trimmed offset by 1.9 mV. At 1.4 V the reading still moves by about 0.6 mV a trigger at that corner, from above after the operating point and from below after 1.0 V, and the fitted offset went from 12.12 to 12.45 mV, across the 12.35 mV boundary between codes 10 and 9. Each trim level now keeps its own operating point, which gives the same code as before, and only the two readings at 1.2 V share a transient.
+
+Looser tolerance for the whole ring_match deck
+----------------------------------------------
+With reltol 1e-3 for both the path and the ring runs, ring_match took about half the CPU, but ring_path_error_ps went from 7.97 and 17.29 ps to 14.89 and 37.87 ps on the first two mismatch samples at tt (scratch run rm_rt, schematic). The ring's stage delay moved by a nearly constant 15 to 20 ps, while the path's moved by -21 to +27 ps from level to level, which no single constant takes up. The path runs now keep reltol 1e-4 and only the ring runs take 1e-3.
