@@ -546,4 +546,4 @@ The benches that contain sample_pulse were run again at the three locked corners
 Not run
 -------
 
-The command benches (capture, capture_200, coarse and offset) take 30 to 60 minutes a corner and were not run at the crossings, nor was ring_match, whose ten mismatch samples are judged at tt only. The amp and power benches hold no row at these corners, and the logic and flow benches take no analog corner.
+The command benches (capture, with its 200 MHz capture, coarse and offset) take 30 to 60 minutes a corner and were not run at the crossings, nor was ring_match, whose ten mismatch samples are judged at tt only. The amp and power benches hold no row at these corners, and the logic and flow benches take no analog corner.
