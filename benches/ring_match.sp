@@ -1,6 +1,7 @@
 ring against path, one mismatch sample at three capture delays
-* capture's first, middle and last vanalog: path delay of start, start + 6 and start + 12 ns at tt
-.param vanalog_first=0.6 vanalog_middle=1.29 vanalog_last=1.96
+* capture's first, middle and last vanalog: path delay of start, start + 6 and start + 12 ns at tt,
+* where the span starts above the knee of the delay curve (capture run cd_tt)
+.param vanalog_first=0.93 vanalog_middle=1.57 vanalog_last=2.27
 .param vanalog_set=0.6 ring_on=1 trig_on=0
 .csparam vanalog_first={vanalog_first}
 .csparam vanalog_middle={vanalog_middle}

@@ -73,7 +73,7 @@ Ports
 Operation
 ---------
 
-A rising TRIG edge sets the trigger latch through a one-shot, so a TRIG pulse of any width gives exactly one sample. The delay cell stretches the latched edge by d(VANALOG, VPLAGE), sample_pulse opens both samplers for about 2.1 ns, and the falling edge of that pulse is the sampling instant. The latch is cleared by a level from sample_pulse, so a latch that powers up set is cleared without a TRIG edge.
+A rising TRIG edge sets the trigger latch through a one-shot, so a TRIG pulse of any width gives exactly one sample. The delay cell stretches the latched edge by d(VANALOG, VPLAGE), sample_pulse opens both samplers for about 2 ns (1.66 to 2.26 ns over the corners and range crossings, trigger bench runs of the crossings document), and the falling edge of that pulse is the sampling instant. The latch is cleared by a level from sample_pulse, so a latch that powers up set is cleared without a TRIG edge.
 
 VOUT holds the sample until the next acquisition pulse and is read 1 ns before that pulse opens, which leaves about 47 ns of settling at every delay. A capture uses one discarded lead-in trigger, then 32 samples, then one more trigger to read the last. The acquisition pulse and the sampling instant are steady from the first trigger after an idle spell (first_shift_ps within 0.4 ps at every corner, latency deck). VANALOG must settle before each trigger. At long coarse delays it can only move a few nanoseconds ahead of the trigger, so two triggers are spent on each setting and the second is read. Read this way at the last four entries of the coarse table (VPLAGE 1.2 V), the 100 MHz tone is recovered within 1.40, 2.36 and 2.77% of its pk-pk at tt, ss_cold and ff_hot (coarse bench, runs co2_tt, co2_ss_cold and co3_ff_hot, drawn cells extracted).
 
@@ -325,7 +325,7 @@ Plots
 
 .. image:: capture_tt.png
 
-Reconstructed 100 MHz tone at tt, 27 C, with the model on the same steps (capture bench of CI run "ci_34dc8a3", drawn cells extracted, other cells schematic).
+Reconstructed 100 MHz tone at tt, 27 C, with the model on the same steps (capture bench, single run cd_tt on commit 2dbb30f, sampler, follower pair and delay cell extracted, other cells schematic).
 
 .. image:: table_tt.png
 
@@ -333,7 +333,7 @@ Delay table from the ring and counter at VPLAGE 1.6 V, tt (same run).
 
 .. image:: long_record.png
 
-A 3000-step record of a repeated supply droop rendered by the model with the block parameters of the same run's tt capture (``make long-record``): the 56.9 mV droop is recovered as 57.3 mV, with 0.88 mV rms error and 320 uV of noise per sample.
+A 3000-step record of a repeated supply droop rendered by the model with the block parameters of the same run's tt capture (``make long-record``, model): the 56.9 mV droop is recovered as 57.2 mV, with 0.81 mV rms error and 276 uV of noise per sample.
 
 Layout
 ------

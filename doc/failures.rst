@@ -222,3 +222,7 @@ Reading 1.4 V after 1.0 V in one transient, with VIN changed as the next pulse o
 Looser tolerance for the whole ring_match deck
 ----------------------------------------------
 With reltol 1e-3 for both the path and the ring runs, ring_match took about half the CPU, but ring_path_error_ps went from 7.97 and 17.29 ps to 14.89 and 37.87 ps on the first two mismatch samples at tt (scratch run rm_rt, schematic). The ring's stage delay moved by a nearly constant 15 to 20 ps, while the path's moved by -21 to +27 ps from level to level, which no single constant takes up. The path runs now keep reltol 1e-4 and only the ring runs take 1e-3.
+
+Ring against path at the moved span
+-----------------------------------
+With the capture span at tt moved up to VANALOG 0.93 to 2.27 V, the ring_match deck's three levels followed it. The path then kept within 2.3 to 30.1 ps of the ring over the 10 samples (run rm_new), against 2.9 to 19.7 ps over 0.6 to 1.96 V, so the mismatch between the path's cell and the ring's six grows towards the top of VANALOG. VANALOG sits 0.70 to 0.79 mV apart between the ring's slow edges and the path's there, inside the 1 mV budget that it missed at 0.6 V.
