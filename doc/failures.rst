@@ -225,4 +225,4 @@ With reltol 1e-3 for both the path and the ring runs, ring_match took about half
 
 Ring against path at the moved span
 -----------------------------------
-With the capture span at tt moved up to VANALOG 0.93 to 2.27 V, the ring_match deck's three levels followed it. The path then kept within 2.3 to 30.1 ps of the ring over the 10 samples (run rm_new), against 2.9 to 19.7 ps over 0.6 to 1.96 V, so the mismatch between the path's cell and the ring's six grows towards the top of VANALOG. VANALOG sits 0.70 to 0.79 mV apart between the ring's slow edges and the path's there, inside the 1 mV budget that it missed at 0.6 V.
+With the capture span at tt moved up to VANALOG 0.93 to 2.27 V, the ring_match deck's three levels followed it. The path then kept within 2.3 to 30.1 ps of the ring over the 10 samples (run rm_new), against at most 19.7 ps over 0.6 to 1.96 V (run rm10_new), so the mismatch between the path's cell and the ring's six grows towards the top of VANALOG. VANALOG sits 0.70 to 0.79 mV apart between the ring's slow edges and the path's there, inside the 1 mV budget that it missed at 0.6 V.
