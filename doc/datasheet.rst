@@ -100,7 +100,7 @@ Offset
 
 .. image:: offset.png
 
-The offset at VIN 1.2 V is shown before trim, at code 16, and after the trim at 27 C with the code that the trim chose, read at -40, 27 and 125 C in the same session as the trim (offset bench at tt, two mismatch samples, run offset_x2, sampler, follower pair and delay cell extracted, other cells schematic). Before trim it is 6.9 to 17.4 mV, and the trim picks codes 8 and 11. After trim the offset is -0.55 to 0.45 mV at 27 C, -2.7 to -1.9 mV at -40 C and 0.64 to 2.07 mV at 125 C, against the 10 mV limit (dashed). The offset row itself takes 20 samples at each temperature, and ``make curves OFFSET_RUN=folder`` redraws this curve from the values of a signoff run that holds them.
+The offset at VIN 1.2 V is shown before trim, at code 16, and after the trim at 27 C with the code that the trim chose, read at -40, 27 and 125 C in the same session as the trim (offset bench at tt, 20 mismatch samples at each temperature, CI run ci_3367123, sampler, follower pair and delay cell extracted, other cells schematic). Before trim it is 2.2 to 22.8 mV. After trim the offset is -1.04 to 0.93 mV at 27 C, -3.53 to -1.65 mV at -40 C and 1.50 to 3.74 mV at 125 C, against the 10 mV limit (dashed). ``make curves OFFSET_RUN=folder`` redraws this curve from the values of a signoff run that holds the offset rows.
 
 Error model
 -----------
@@ -314,7 +314,95 @@ Application notes
 Results
 -------
 
-The table of results, with the run that made each figure, is kept in the README, so that it is written once. The figures there hold at tt, ss_cold and ff_hot unless a row says otherwise.
+The figures below are from the whole CI run ci_3367123 (``.ci/run`` on a clean clone of commit 3367123, with an empty HOME and nothing else on the machine). The sampler, follower pair and delay cell are simulated from their extracted layout and the other cells from their schematics. Each figure spans tt, ss_cold and ff_hot unless the row names a corner, and the rows that are not met stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Result
+   * - Reconstructed 100 MHz amplitude after trim
+     - 0.95 to 1.05
+     - 0.982 (ff_hot) to 0.988
+   * - RMS error of the 100 MHz capture
+     - 3% of pk-pk
+     - 0.19 to 0.27%
+   * - Delay span of the 32 capture steps
+     - 10 ns or more
+     - 12.02 to 12.05 ns
+   * - Sampling instants against the delay table, after one constant
+     - 50 ps
+     - 16.4 (ff_hot) to 29.7 ps (ss_cold)
+   * - Model against transistors, 100 MHz
+     - 4 mV (plan 2 mV)
+     - 1.04 to 1.28 mV
+   * - Model against transistors, 200 MHz at tt
+     - 2 mV
+     - 1.39 mV
+   * - Path against ring, 10 mismatch samples at tt
+     - 40 ps
+     - 2.3 to 30.1 ps
+   * - Equivalent-time response, 42.5 to 502.5 MHz
+     - 0.97 to 1.03
+     - 0.984 to 1.018
+   * - Track bandwidth, -40 to 125 C
+     - 2 GHz (plan 2.5 GHz)
+     - 2.383 GHz (ss_cold, 125 C, open against the plan) to 4.02 GHz
+   * - Noise per sample at 125 C, estimate
+     - 400 uV (plan 340 uV)
+     - 324.5 to 332.7 uV
+   * - Offset after the 27 C trim, 20 samples a temperature at tt
+     - 10 mV
+     - -3.53 to 3.74 mV
+   * - Offset before trim, same samples
+     - reported
+     - 2.2 to 22.8 mV
+   * - Pedestal match at VIN = VREF = 1.2 V
+     - 2 mV
+     - -1.05 to 0.44 mV
+   * - Deviation from the best-fit line, 0.3 to 1.4 V
+     - 8 mV (plan 4 mV)
+     - 3.94 to 5.04 mV
+   * - Monotonic delay span at the coarse VPLAGE
+     - 20 ns
+     - 25.3 (ss_cold) to 29.4 ns
+   * - Coarse readings against the input
+     - 3% of pk-pk
+     - 1.40 (tt), 2.01 (ss_cold), 3.21% (ff_hot, open)
+   * - Acquisition pulses for one TRIG edge
+     - exactly 1
+     - 1
+   * - Switch gate overshoot
+     - 50 mV
+     - 40.3 to 46.1 mV
+   * - Output amplifier phase margin by injection, -40 to 125 C
+     - 50 deg (plan 55)
+     - 56.2 (ff_hot, -40 C) to 71.0 deg
+   * - Closed-loop bandwidth of the output amplifier
+     - 12 MHz
+     - 13.2 MHz or more
+   * - Trim DAC loop phase margin
+     - 60 deg
+     - 76.3 deg or more
+   * - Start-up to settled bias and output
+     - 5 us
+     - 0.53 to 0.66 us
+   * - VOUT follows a 100 mV step after start-up
+     - 5 mV
+     - 0.04 to 1.28 mV
+   * - RING_CLK beyond VDDD and VSSD
+     - 50 mV
+     - 2.4 to 3.2 mV
+   * - RING_CLK settling after each crossing
+     - 500 ps
+     - 132 to 190 ps
+   * - Power capturing at tt, 3.3 V
+     - 6 mW (plan 4.5 mW)
+     - 5.74 mW
+   * - Counter flow, slow and fast corners, 5% derate
+     - slack 0 ns
+     - setup 1.70 ns, hold 0.08 ns
 
 The curves are drawn by ``make curves``, which runs their benches outside CI, two at a time, into build/signoff/curves and then plots them. The aperture curve takes the run of ``make datasheet-runs``, and the offset curve takes the values of a signoff run that holds the offset rows. Each picture names its runs and its netlist in a line below the plot.
 

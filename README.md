@@ -30,36 +30,34 @@ Two commands do all the set-up on a fresh machine. The tools (xschem, ngspice, I
 
 ## Results
 
-The figures of the whole CI run "ci_18570a4" that this section used to give no longer describe the design, because the sampler, follower pair, difference network, opamp and delay cell have since been resized and the drawn cells redrawn. The table gives single bench runs of the present design, each named, schematic with the sampler, follower pair and delay cell extracted, over tt, ss_cold (3.0 V, -40 C) and ff_hot (3.6 V, 125 C). What is not met is listed in signoff/pending.
-
-| Row | Limit | Result | Run |
-|---|---|---|---|
-| Reconstructed amplitude after trim | 0.95 to 1.05 | 0.967 (ss_cold) to 1.027 (ff_hot) | capm_* |
-| RMS error of the 100 MHz capture | 3% of pk-pk | 0.23% to 1.92% (ff_hot) | capm_* |
-| Sampling instants against the delay table | 50 ps | 20.8 (tt), 32.8 (ss_cold), 186.6 ps (ff_hot, open) | capm_* |
-| Model against transistors | 4 mV (plan 2 mV) | 1.35 (tt), 1.30 (ss_cold), 7.85 mV (ff_hot, open) | capm_* |
-| Path against ring, 10 mismatch samples at tt | 40 ps | 3.3 to 17.3 ps | rm_x4 |
-| Equivalent-time response, 42.5 to 502.5 MHz | 0.97 to 1.03 | 0.985 to 1.022 | fl_* |
-| Noise per sample at 125 C (estimate) | 400 uV (plan 340 uV) | 324.5 to 332.7 uV | nz_* |
-| Track bandwidth | 2 GHz (plan 2.5 GHz) | 2.385 GHz at ss_cold and 125 C | g_track_ss_cold |
-| Pedestal match at VIN = VREF = 1.2 V | 2 mV | -0.72 to +0.92 mV (schematic) | a2_ped_* |
-| Switch gate overshoot | 50 mV | 38 to 43 mV | g_trig_* |
-| Output amplifier phase margin by injection | 50 deg (plan 55) | 56.2 (ff_hot, -40 C) to 71.1 deg | s2_* |
-| Power capturing at tt, 3.3 V | 6 mW (plan 4.5) | 5.74 mW | power bench in the CI run of cce9b1d |
-| Deviation from the best-fit line | 8 mV (plan 4) | 4.36 to 5.49 mV | l2_* |
-| Counter flow, slow and fast with 5% derate | slack 0 ns | setup 1.70 ns, hold 0.08 ns | flow bench at tt |
-
-## CI time
-
-The ledger of the run "ci_18570a4" (1589 s, 171.6 CPU-minutes, with other simulations on the machine) is out of date. The resized delay cell costs about 1.6 to 1.7 times as much CPU a ring period in the capture's table decks, and the flatness, aperture and 200 MHz capture benches are new. A capture took 23 to 28 CPU-minutes a corner in runs capm_*, with other runs on the machine. The CI time of the present design is not recorded yet (signoff/pending, ci_budget).
-
-The plots below come from earlier runs and were not redrawn.
+The results table is kept once, in the Results section of the segtrace datasheet, with the figures of the whole CI run ci_3367123 (`.ci/run` on a clean clone of commit 3367123, empty HOME, nothing else on the machine). That run ended SIGNOFF OPEN: every row was met except the track bandwidth against the plan's 2.5 GHz (2.383 GHz at ss_cold and 125 C) and the coarse row at ff_hot (3.21% against 3%), both listed in signoff/pending. The drawn cells' configurations (sampler, follower pair, delay cell) ended SIGNOFF PASS.
 
 ![capture at tt](doc/capture_tt.png)
 
-The capture plot above and the long record below come from the earlier CI run "ci_34dc8a3" (capture span from VANALOG 0.2 V) and were not redrawn for this one. That run's tt capture gave the model parameters for `make long-record RUN=...`, which rendered a 3000-step droop record (run "ci_34dc8a3", tt, model): a 56.9 mV droop was recovered as 57.3 mV, with 0.88 mV rms error against the input and 320 uV of noise per sample.
+The capture above is a single run of the capture bench at tt (run cd_tt on commit 2dbb30f, drawn cells extracted), which also gave the block parameters for the long record below, rendered by the model with `make long-record RUN=...`: a 56.9 mV droop was recovered as 57.2 mV, with 0.81 mV rms error against the input and 276 uV of noise per sample.
 
 ![long droop record from the model](doc/long_record.png)
+
+## CI time
+
+The run ci_3367123 took 1871 s of wall time and 236.0 CPU-minutes on 8 cores, against the plan's 30 minutes and 180 CPU-minutes, so the CPU budget is not met and stands in signoff/pending. The ledger below sums the wall time of every simulation of each bench, from its deck's and log's times (`python3 -m segbench.ledger RUN_FOLDERS`). Up to about 18 simulations ran at once on the 8 cores, so these minutes overstate CPU time, by about half in all (368 against 236).
+
+| Bench | Simulations | Simulation minutes |
+|---|---|---|
+| capture, three corners | 57 | 188.6 |
+| offset, 60 runs | 60 | 98.2 |
+| ring_match, 10 samples | 10 | 18.7 |
+| coarse, three corners | 24 | 15.4 |
+| linearity | 3 | 12.5 |
+| flatness | 3 | 12.3 |
+| delay | 3 | 10.6 |
+| startup | 3 | 6.1 |
+| planted faults | 18 | 1.3 |
+| pedestal, power, trigger, stability, noise, track, level_down | 31 | 4.0 |
+| drawn cells' configurations | 9 | 0.2 |
+| all | 221 | 368.0 |
+
+Within the capture, the ring decks of the delay table take half of the simulation time (92.5 of 188.6 minutes), the two capture transients a third (34.1 and 29.6), and the survey and the model's block decks the rest.
 
 ## Layout of the repository
 
@@ -70,7 +68,7 @@ The capture plot above and the long record below come from the earlier CI run "c
 | rtl/ | ring_counter.sv, its self-checking bench and reset test |
 | benches/ | ngspice decks, one a figure group |
 | segtrace/ | Python library: trim procedure, delay table, reconstruction, error and noise model |
-| segbench/ | Python benches: ngspice sessions, the capture, offset and coarse commands, the long model record and the datasheet plots |
+| segbench/ | Python benches: ngspice sessions, the capture, offset and coarse commands, the long model record, the datasheet plots and curves, and the CI ledger |
 | flow/ | the counter's OpenROAD flow script and constraints |
 | signoff/ | configuration, locked limits and the pending list |
 | tests/ | pytest cases and planted faults |
