@@ -292,7 +292,7 @@ Application notes
 
 - The pedestal of each sampler depends on the impedance of its source at the switch's edge rate. VREF must be driven like VIN (the benches use 50 ohm for both). With VREF behind 10 ohm and VIN behind 50 ohm, the untrimmed offset at tt grew from about -4 mV to about -20 mV (offset bench at tt, 27 C, two mismatch samples each).
 - Every hv gate that swings the full supply sees up to 3.6 V, above the process specification's 3.3 V maximum at 27 C. The kit's IO library uses the same devices from 3.0 to 3.6 V, and segtrace takes 3.6 V as the top of their operating range. Those gates use the rated lengths (NMOS 0.6 um, PMOS 0.5 um) except in the sampler switch and the pulse drivers, which use 0.45 um for speed.
-- The stress bench (``make datasheet-runs``) runs the whole macro at ff_hot (3.6 V, 125 C) over four capture triggers at VANALOG 0.6, 1.2 and 1.8 V with the 100 MHz tone, reads every hv MOS's terminals from ngspice's expanded listing, and takes the largest magnitude of each terminal pair over the run. The table gives the result (run stress_ff, sampler and follower pair extracted, other cells schematic). The excursions beyond VDDA come from edge overshoot at the trigger input and in the pulse drivers, and they are not mended yet.
+- The stress bench (``make datasheet-runs``) runs the whole macro at ff_hot (3.6 V, 125 C) over four capture triggers at VANALOG 0.6, 1.2 and 1.8 V with the 100 MHz tone, reads every hv MOS's terminals from ngspice's expanded listing, and takes the largest magnitude of each terminal pair over the run. The table gives the result (run stress_ff, sampler and follower pair extracted, other cells schematic). Rerun after the pulse timer change (run stress_ff2, delay cell extracted as well), it gave 3.81, 3.83 and 3.95 V, where the device of each maximum was not read out. The excursions beyond VDDA come from edge overshoot at the trigger input and in the pulse drivers, and they are not mended yet.
 - The drawn sampler couples 2.5 fF from VIN to the hold node through its interleaved source and drain stripes, so about 1% of VIN at 100 MHz reaches the held sample in hold (extracted sampler, scratch .ac at tt).
 
 .. list-table::
