@@ -193,7 +193,7 @@ def span_start_ns(survey, span_ns, share=0.9, margin_ns=0.5, guard_ns=0.5):
 
     The span starts at the first survey entry whose step to the next is at least share of the
     steepest, or as high as it still fits under the survey's last entry, whichever is lower. Where
-    the curve bends at its foot (fast and hot), four entries cannot follow it, and the span moves
+    the curve bends at its foot (fast and hot), a few entries cannot follow it, and the span moves
     up onto the straighter part; where it is steepest at its foot (slow and cold), it starts there."""
     span_ns = _number(span_ns, "span")
     slopes = np.diff(survey.delay_ns) / np.diff(survey.vanalog)
