@@ -116,16 +116,28 @@ def set_temperature(session, temp):
     session.temp = temp
 
 
+def stop_at_pulse(session, pulse):
+    """A stop condition as that acquisition pulse opens; returns its number for delete."""
+    last_trigger_s = 1e-9 * (FIRST_TRIGGER_NS + (pulse - 1) * TRIGGER_PERIOD_NS)
+    session.command(f"stop when time > {last_trigger_s:.6e} when v(xdut.xprobe.phi) > {session.vdd / 2}")
+    return re.findall(r"^\s*(\d+)\s+stop when", session.command("status"), re.M)[-1]
+
+
+def resume_until(session, pulse):
+    """Continue the stopped transient until that acquisition pulse opens."""
+    stop = stop_at_pulse(session, pulse)
+    text = session.command("resume")
+    session.command(f"delete {stop}")
+    if not re.search(rf"^\s*{stop} : condition met", text, re.M):
+        raise SimulationError(f"acquisition pulse {pulse} did not open after the resume")
+
+
 def transient(session, stop_ns, until_pulse=None, max_step_ps=100.0):
     """A transient from t=0 that must report the session's temperature.
 
     With until_pulse, the run ends as that acquisition pulse opens, or at stop_ns if it never does.
     """
-    stop = None
-    if until_pulse:
-        last_trigger_s = 1e-9 * (FIRST_TRIGGER_NS + (until_pulse - 1) * TRIGGER_PERIOD_NS)
-        session.command(f"stop when time > {last_trigger_s:.6e} when v(xdut.xprobe.phi) > {session.vdd / 2}")
-        stop = re.findall(r"^\s*(\d+)\s+stop when", session.command("status"), re.M)[-1]
+    stop = stop_at_pulse(session, until_pulse) if until_pulse else None
     text = session.command(f"tran 20p {stop_ns:.3f}n 0 {max_step_ps:g}p")
     if stop:
         session.command(f"delete {stop}")
@@ -144,10 +156,16 @@ def read_after(session, triggers, longest_delay_ns=30.0, max_step_ps=100.0):
     transient(session, stop_ns, until_pulse=triggers + 1, max_step_ps=max_step_ps)
     readings, opens = [], []
     for index in range(2, triggers + 2):
-        opened = measure(session, f"open{index}", f"when v(xdut.xprobe.phi)={session.vdd / 2} rise={index}")
+        reading, opened = vout_before(session, index)
+        readings.append(reading)
         opens.append(opened)
-        readings.append(measure(session, f"vout{index}", f"find v(vout) at={opened - 1e-9:.6e}"))
     return np.array(readings), np.array(opens)
+
+
+def vout_before(session, pulse):
+    """VOUT 1 ns before that acquisition pulse opens, and the opening time."""
+    opened = measure(session, f"open{pulse}", f"when v(xdut.xprobe.phi)={session.vdd / 2} rise={pulse}")
+    return measure(session, f"vout{pulse}", f"find v(vout) at={opened - 1e-9:.6e}"), opened
 
 
 def dc_reading(session, vin, triggers=TRIM_TRIGGERS, max_step_ps=DC_MAX_STEP_PS):
@@ -156,14 +174,19 @@ def dc_reading(session, vin, triggers=TRIM_TRIGGERS, max_step_ps=DC_MAX_STEP_PS)
     return float(readings[-1])
 
 
-def trim_at_27(session, vdd, lsb=TRIM_LSB_V):
-    """Two DC levels at code 16, the code from the fit, and one check at 1.2 V."""
+def trim_code_at_27(session, vdd, lsb=TRIM_LSB_V):
+    """Two DC levels at code 16 and 27 C, and the code from their fit."""
     session.command("alter @vtone[sin] = [ 0 0 100meg 0 0 0 ]")
     set_temperature(session, 27.0)
     set_code(session, TRIM_MID, vdd)
     levels = [(vin, dc_reading(session, vin)) for vin in TRIM_LEVELS]
     untrimmed = fit_line(levels, VREF)
-    code = trim_code(untrimmed.offset, lsb)
+    return trim_code(untrimmed.offset, lsb), untrimmed
+
+
+def trim_at_27(session, vdd, lsb=TRIM_LSB_V):
+    """The code from two DC levels at 27 C, set, and one check at 1.2 V."""
+    code, untrimmed = trim_code_at_27(session, vdd, lsb)
     set_code(session, code, vdd)
     checked = dc_reading(session, VREF, VREF_TRIGGERS) - VREF
     return code, untrimmed, LineFit(untrimmed.gain, checked, VREF)

@@ -110,9 +110,14 @@ def extracted_cells(netlist):
     return re.findall(r"(?m)^\* (\w+), extracted by Magic", netlist.read_text())
 
 
+def with_leadins(kept):
+    """VANALOG for each trigger: the lead-ins, the kept steps, and one more to read the last."""
+    return np.concatenate([[kept[0]] * LEAD_INS, kept, [kept[-1]]])
+
+
 def capture_at(corner, name, kept, code, tone_hz):
     """A capture on its own ngspice process at the 27 C code from the first one."""
-    steps = np.concatenate([[kept[0]] * LEAD_INS, kept, [kept[-1]]])
+    steps = with_leadins(kept)
     with Session(corner, name, "segtrace capture", macro_body(corner, steps, CAPTURE_VPLAGE, code=code)) as session:
         session.command("save v(vout) v(xdut.xprobe.phi)")
         set_temperature(session, corner.temp)
@@ -149,7 +154,7 @@ def main():
     entries = entries_over_span(survey, options.span_ns, TABLE_PLACES, start_ns=start_ns)
     _, table = ring_table(corner, CAPTURE_VPLAGE, entries, TABLE_PERIODS)
     kept = capture_steps(table, STEPS, span_ns=options.span_ns)
-    steps = np.concatenate([[kept[0]] * LEAD_INS, kept, [kept[-1]]])
+    steps = with_leadins(kept)
     kept_second = capture_steps(table, STEPS, span_ns=1e9 / second_hz) if second_hz else None
 
     with ThreadPoolExecutor(max_workers=2) as pool:
