@@ -216,7 +216,7 @@ The landed design was read as netlists, benches and code, and run at every corne
      - Larger devices drag more channel charge through VANALOG and VPLAGE, and the ring's resets land together while the path fires alone.
      - serious
      - The parallel NMOS's gate charge no longer swings with each edge, and the series PMOS's dummy returns the charge that VANALOG gives at the other edge. The ring_match deck prints the largest difference of VANALOG and VPLAGE between the ring's slow edges and the path's.
-     - ring_match bench at the capture's span at tt, VANALOG 0.93 to 2.27 V (VANALOG 0.70 to 0.79 mV and VPLAGE 0.51 to 0.52 mV apart over 10 samples, run rm_new, against the 1 mV budget; at the earlier span from 0.6 V, VANALOG was 1.01 to 1.16 mV apart, run rm_x4)
+     - ring_match bench at the capture's span at tt, VANALOG 0.93 to 2.27 V (VANALOG 0.70 to 0.79 mV and VPLAGE 0.51 to 0.52 mV apart over 10 samples, run rm_new, delay cell and sampler extracted, against the 1 mV budget; at the earlier span from 0.6 V, VANALOG was 1.01 to 1.16 mV apart, run rm_x4)
    * - 39
      - The table terms were said to add to the 50 ps row, which they already exceeded.
      - moderate

@@ -197,11 +197,11 @@ The first level_down, two hv inverters on VDDD, drove RING_CLK 181, 160 and 174 
 
 Table entries over the knee at ff_hot
 -------------------------------------
-The entries at 0, 0.1, 0.7 and 1 of the span, placed for the bend at tt, left the sampling instants 186.6 ps from their table times at ff_hot (timing_error_ps, CI run of cce9b1d), with model_diff_mv 7.85 mV. A path sweep at VPLAGE 1.6 V in 50 mV steps (scratch deck, runs ps_*, schematic trigger path with the drawn cells extracted) showed why: at ff_hot the slope rises from 3.0 ns/V at 0.6 V to 9.3 ns/V at 1.8 V, while at ss_cold it is steepest at 0.6 V (10.6 ns/V) and at tt it rises only from 6.8 to 9.6 ns/V. Offline on those sweeps, no placement of four or five entries from 0.6 V held every corner under 35 ps, and smoother interpolants did no better. The survey now has five points, and the span starts at the first of them whose next step is at least 0.9 of the steepest, or as high as the span still fits, so it stays at 0.6 V at ss_cold and moves to 1.2 V at ff_hot, where the same four entries gave 24.6 ps and 1.44 mV (capture run cap_ff_hot).
+The entries at 0, 0.1, 0.7 and 1 of the span, placed for the bend at tt, left the sampling instants 186.6 ps from their table times at ff_hot (timing_error_ps, CI run of cce9b1d), with model_diff_mv 7.85 mV. A path sweep at VPLAGE 1.6 V in 50 mV steps (scratch deck, runs ps_*, delay cell and sampler extracted, other cells schematic) showed why: at ff_hot the slope rises from 3.0 ns/V at 0.6 V to 9.3 ns/V at 1.8 V, while at ss_cold it is steepest at 0.6 V (10.6 ns/V) and at tt it rises only from 6.8 to 9.6 ns/V. Offline on those sweeps, no placement of four or five entries from 0.6 V held every corner under 35 ps, and smoother interpolants did no better. The survey now has five points, and the span starts at the first of them whose next step is at least 0.9 of the steepest, or as high as the span still fits, so it stays at 0.6 V at ss_cold and moves to 1.2 V at ff_hot, where the same four entries gave 24.6 ps and 1.44 mV (capture run cap_ff_hot, sampler, follower pair and delay cell extracted, other cells schematic).
 
 The 200 MHz capture on the capture's own table
 ----------------------------------------------
-The 200 MHz capture had its own survey, table and model decks, about as much CPU as a whole capture. Run instead over the first 5 ns of the 100 MHz capture's table, in the same command, it gave a model difference of 2.15 mV at tt against 2 mV, with its sampling instants 22.3 ps from their table times (capture run cm_tt), where its own table had given 1.59 mV and 15.3 ps (run capture_200_tt). The first 5 ns fell across the long stretch between the entries at 0.1 and 0.7 of the span. Offline on the path sweeps, an entry at 0.4 brings that stretch to about 4 ps at tt and 10 ps at ff_hot and leaves the whole span at 15 to 18 ps, for one more ring deck a corner. With that entry the capture gave 26.6, 26.9 and 18.9 ps at tt, ss_cold and ff_hot and model differences of 1.21 to 1.42 mV, and the 200 MHz capture 12.1, 17.2 and 10.3 ps and 1.05 to 1.30 mV (runs c5_*, drawn cells extracted).
+The 200 MHz capture had its own survey, table and model decks, about as much CPU as a whole capture. Run instead over the first 5 ns of the 100 MHz capture's table, in the same command, it gave a model difference of 2.15 mV at tt against 2 mV, with its sampling instants 22.3 ps from their table times (capture run cm_tt), where its own table had given 1.59 mV and 15.3 ps (run capture_200_tt), both with the sampler, follower pair and delay cell extracted and the other cells schematic. The first 5 ns fell across the long stretch between the entries at 0.1 and 0.7 of the span. Offline on the path sweeps, an entry at 0.4 brings that stretch to about 4 ps at tt and 10 ps at ff_hot and leaves the whole span at 15 to 18 ps, for one more ring deck a corner. With that entry the capture gave 26.6, 26.9 and 18.9 ps at tt, ss_cold and ff_hot and model differences of 1.21 to 1.42 mV, and the 200 MHz capture 12.1, 17.2 and 10.3 ps and 1.05 to 1.30 mV (runs c5_*, drawn cells extracted).
 
 VREF branch in rppd, withdrawn
 ------------------------------
@@ -225,4 +225,8 @@ With reltol 1e-3 for both the path and the ring runs, ring_match took about half
 
 Ring against path at the moved span
 -----------------------------------
-With the capture span at tt moved up to VANALOG 0.93 to 2.27 V, the ring_match deck's three levels followed it. The path then kept within 2.3 to 30.1 ps of the ring over the 10 samples (run rm_new), against at most 19.7 ps over 0.6 to 1.96 V (run rm10_new), so the mismatch between the path's cell and the ring's six grows towards the top of VANALOG. VANALOG sits 0.70 to 0.79 mV apart between the ring's slow edges and the path's there, inside the 1 mV budget that it missed at 0.6 V.
+With the capture span at tt moved up to VANALOG 0.93 to 2.27 V, the ring_match deck's three levels followed it. The path then kept within 2.3 to 30.1 ps of the ring over the 10 samples (run rm_new, delay cell and sampler extracted, other cells schematic), against at most 19.7 ps over 0.6 to 1.96 V (run rm10_new), so the mismatch between the path's cell and the ring's six grows towards the top of VANALOG. VANALOG sits 0.70 to 0.79 mV apart between the ring's slow edges and the path's there, inside the 1 mV budget that it missed at 0.6 V.
+
+Coarse readings at ff_hot
+-------------------------
+After the pulse timer change the coarse row gave 3.21% at ff_hot against 3% (coarse run co_ff_hot and CI run ci_3367123, sampler, follower pair and delay cell extracted, other cells schematic), where it had given 2.77% before. Its four readings sit 3.7 to 6.5 mV from the input, and the capture's transfer deck puts the offset at 125 C, after the 27 C trim, at 6.6 mV (run cd_ff_hot). The row compares absolute readings, so it counts that drift, which the offset drift row allows up to 10 mV, along with the settling that it is there to catch. It is not mended and stands in signoff/pending.

@@ -30,7 +30,7 @@ Two commands do all the set-up on a fresh machine. The tools (xschem, ngspice, I
 
 ## Results
 
-The results table is kept once, in the Results section of the segtrace datasheet, with the figures of the whole CI run ci_3367123 (`.ci/run` on a clean clone of commit 3367123, empty HOME, nothing else on the machine). That run ended SIGNOFF OPEN: every row was met except the track bandwidth against the plan's 2.5 GHz (2.383 GHz at ss_cold and 125 C) and the coarse row at ff_hot (3.21% against 3%), both listed in signoff/pending. The drawn cells' configurations (sampler, follower pair, delay cell) ended SIGNOFF PASS.
+The results table is kept once, in the Results section of the segtrace datasheet, with the figures of the whole CI run ci_3367123 (`.ci/run` on a clean clone of commit 3367123, empty HOME, nothing else on the machine), with the sampler, follower pair and delay cell simulated from their extracted layout and the other cells from their schematics. That run ended SIGNOFF OPEN: every row was met except the track bandwidth against the plan's 2.5 GHz (2.383 GHz at ss_cold and 125 C) and the coarse row at ff_hot (3.21% against 3%), both listed in signoff/pending. The drawn cells' configurations (sampler, follower pair, delay cell) ended SIGNOFF PASS.
 
 ![capture at tt](doc/capture_tt.png)
 
