@@ -100,35 +100,35 @@ Every figure below is from a simulation with the sampler (S), the follower pair 
      - S F
    * - pedestal
      - ss_hot_low
-     - match 1.052 mV
+     - match 1.052 mV, first sample after power-up
      - -2 to 2 mV
      - met
      - crossings/pedestal-ss_hot_low
      - S F D
    * - pedestal
      - ff_hot_low
-     - match 0.432 mV
+     - match 0.432 mV, first sample after power-up
      - -2 to 2 mV
      - met
      - crossings/pedestal-ff_hot_low
      - S F D
    * - pedestal
      - ff_hot_wcs
-     - match 3.024 mV
+     - match 3.024 mV, first sample after power-up
      - -2 to 2 mV
      - pedestal_match missed
      - crossings/pedestal-ff_hot_wcs
      - S F D
    * - pedestal
      - ss_cold_bcs
-     - match -2.127 mV
+     - match -2.127 mV, first sample after power-up
      - -2 to 2 mV
      - pedestal_match missed
      - crossings/pedestal-ss_cold_bcs
      - S F D
    * - pedestal
      - ff_cold_high
-     - match -8.425 mV
+     - match -8.425 mV, first sample after power-up
      - -2 to 2 mV
      - pedestal_match missed
      - crossings/pedestal-ff_cold_high
@@ -388,7 +388,7 @@ Failures
 Pedestal match
 ~~~~~~~~~~~~~~
 
-The main-to-replica pedestal match misses 2 mV at three crossings: -8.43 mV at ff_cold_high, +3.02 mV at ff_hot_wcs and -2.13 mV at ss_cold_bcs. It is not mended. The replica takes VREF through 4.7 ohm of rsil, and the network and trim loop take it through 400 ohm of rsil, so the replica's source at the switch edge is 4.7 ohm plus 50 ohm in parallel with 400 ohm, while the main switch sees the 50 ohm source alone. Both rsil resistors follow their corner and their 3100 ppm/K coefficient, which moves the replica's source from 45.6 ohm (bcs, -40 C) to 52.6 ohm (wcs, 125 C), and the match moves by 0.5 to 2 mV an ohm, most with ff devices at -40 C. With the two resistors made ideal at their nominal values the match at ff_cold_high was -1.5 mV (scratch deck). Before the pulse timer change ss_cold_bcs gave -0.36 mV, when the dummy drive led the switch edge by 35 ps, which probably hid part of the drift.
+On the first sample after power-up, which is what the pedestal bench judges, the main-to-replica pedestal match misses 2 mV at three crossings: -8.43 mV at ff_cold_high, +3.02 mV at ff_hot_wcs and -2.13 mV at ss_cold_bcs. It is not mended. The replica takes VREF through 4.7 ohm of rsil, and the network and trim loop take it through 400 ohm of rsil, so the replica's source at the switch edge is 4.7 ohm plus 50 ohm in parallel with 400 ohm, while the main switch sees the 50 ohm source alone. Both rsil resistors follow their corner and their 3100 ppm/K coefficient, which moves the replica's source from 45.6 ohm (bcs, -40 C) to 52.6 ohm (wcs, 125 C), and the match moves by 0.5 to 2 mV an ohm, most with ff devices at -40 C. With the two resistors made ideal at their nominal values the match at ff_cold_high was -1.5 mV (scratch deck). Before the pulse timer change ss_cold_bcs gave -0.36 mV, when the dummy drive led the switch edge by 35 ps, which probably hid part of the drift.
 
 A 4 kohm rppd branch with the replica on the pin, and the same rppd at the end of each network arm, held the match within -1.79 to -0.27 mV at all eight corners. It was withdrawn, because the network's vref node, which is also the trim DAC's reference, then sat 60 to 80 mV above the pin by an amount that follows the held level, and the start-up bench no longer settled at the locked corners. The runs are named in Design failures, section "VREF branch in rppd, withdrawn".
 
@@ -417,21 +417,21 @@ The benches that contain sample_pulse were run again at the three locked corners
      - Drawn
    * - pedestal
      - tt
-     - match -1.051 mV
+     - match -1.051 mV, first sample after power-up
      - -2 to 2 mV
      - met
      - locked/pedestal-tt
      - S F D
    * - pedestal
      - ss_cold
-     - match -0.932 mV
+     - match -0.932 mV, first sample after power-up
      - -2 to 2 mV
      - met
      - locked/pedestal-ss_cold
      - S F D
    * - pedestal
      - ff_hot
-     - match 0.438 mV
+     - match 0.438 mV, first sample after power-up
      - -2 to 2 mV
      - met
      - locked/pedestal-ff_hot
@@ -542,8 +542,11 @@ The benches that contain sample_pulse were run again at the three locked corners
      - locked/flatness-ff_hot
      - S F D
 
+The pedestal bench takes one trigger from power-up, so its rows in both tables give the first sample. On every later sample, as in a capture after its lead-in, the match misses 2 mV at tt and with the slow devices and wcs passives of ss_cold, which stands in signoff/pending under pedestal_match.
 
 Not run
 -------
 
-The command benches (capture, with its 200 MHz capture, coarse and offset) take 30 to 60 minutes a corner and were not run at the crossings, nor was ring_match, whose ten mismatch samples are judged at tt only. The amp and power benches hold no row at these corners, and the logic and flow benches take no analog corner.
+The capture fails at ff_hot_low. There the top of VANALOG is VDDA - 0.9 V = 2.1 V, and with fast devices at 125 C the delay from 0.6 to 2.1 V at VPLAGE 1.6 V is shorter than the 12 ns capture span plus its 1 ns of table margin and guard, so the table procedure stops with an error after the survey and builds no table, and no capture can be taken. It is unmet and stands in signoff/pending under corner_crossings.
+
+The command benches (capture, with its 200 MHz capture, coarse and offset) take 30 to 60 minutes a corner and were not run at the other crossings, nor was ring_match, whose ten mismatch samples are judged at tt only. The amp and power benches hold no row at these corners, and the logic and flow benches take no analog corner.

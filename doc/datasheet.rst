@@ -43,8 +43,8 @@ Ports
      - fine delay, through the bench DAC's 1 kohm
    * - VPLAGE
      - input
-     - 0 to VDDA
-     - delay range (1.6 V capture, 1.2 V coarse)
+     - 1.2 V (coarse) or 1.6 V (capture)
+     - delay range, characterised at these two settings
    * - TRIM[4:0]
      - input
      - VDDA logic
@@ -75,11 +75,11 @@ Operation
 
 A rising TRIG edge sets the trigger latch through a one-shot, so a TRIG pulse of any width gives exactly one sample. The delay cell stretches the latched edge by d(VANALOG, VPLAGE), sample_pulse opens both samplers for about 2 ns (1.66 to 2.26 ns over the corners and range crossings, trigger bench runs of the crossings document), and the falling edge of that pulse is the sampling instant. The latch is cleared by a level from sample_pulse, so a latch that powers up set is cleared without a TRIG edge.
 
-VOUT holds the sample until the next acquisition pulse and is read 1 ns before that pulse opens, which leaves about 47 ns of settling at every delay. A capture uses one discarded lead-in trigger, then 32 samples, then one more trigger to read the last. The acquisition pulse and the sampling instant are steady from the first trigger after an idle spell (first_shift_ps within 0.4 ps at every corner, latency deck). VANALOG must settle before each trigger. At long coarse delays it can only move a few nanoseconds ahead of the trigger, so two triggers are spent on each setting and the second is read. Read this way at the last four entries of the coarse table (VPLAGE 1.2 V), the 100 MHz tone is recovered within 1.40, 2.36 and 2.77% of its pk-pk at tt, ss_cold and ff_hot (coarse bench, runs co2_tt, co2_ss_cold and co3_ff_hot, drawn cells extracted).
+VOUT holds the sample until the next acquisition pulse and is read 1 ns before that pulse opens, which leaves about 47 ns of settling at every delay. A capture uses one discarded lead-in trigger, then 32 samples, then one more trigger to read the last. The acquisition pulse and the sampling instant are steady from the first trigger after an idle spell (first_shift_ps within 0.4 ps at every corner, latency deck). VANALOG must settle before each trigger. At long coarse delays it can only move a few nanoseconds ahead of the trigger, so two triggers are spent on each setting and the second is read. Read this way at the last four entries of the coarse table (VPLAGE 1.2 V), the 100 MHz tone is recovered within 1.40, 2.01 and 3.21% of its pk-pk at tt, ss_cold and ff_hot (coarse bench in CI run ci_3367123, drawn cells extracted, other cells schematic), so ff_hot misses the 3% row, mostly by the offset's drift at 125 C after the 27 C trim.
 
 The delay table is built with TRIG stopped and RING_EN high. The counter samples the ring's gate on both REFCLK edges and counts half REFCLK cycles over 2^(PERIODS+3) ring periods, so the stage delay is COUNT x 5 ns / 2^(PERIODS+3) / 6. PERIODS = 3 gives 13 ps a count and PERIODS = 0 gives 0.10 ns. The two edges halve the counting error of one reading without more ring periods, which the table's simulation cost could not afford. START must stay low for at least three ring periods before it rises again, because the ring domain samples it on ring edges. The table ends at the first VANALOG whose ring-derived delay exceeds the trigger period less 10 ns.
 
-The delay cell discharges a 16 um square cap_cmim ramp from VDDA through the series PMOS (8 by 0.5 um, gate VANALOG) and the parallel NMOS (16 by 26 um, gate VPLAGE) until a PMOS sense with a long bleed trips, and two inverters restore the edge. The parallel NMOS sets the slope over the capture span, so it is sized for matching, with its source on VSSA. Two series switches steer its current onto the ramp from the firing edge to the trip, and a PMOS holds its drain at VDDA in between, so it stays saturated and its gate charge does not swing with each edge. A dummy of the series PMOS keeps the charge that VANALOG sees the same at both edges. The ring's last stage drives a NAND tap, so RING_CLK idles low. Near the bottom of VANALOG the ramp reaches the trip while the series PMOS still conducts, so the delay rises slowly there. At ff_hot this knee reaches up to about 1.2 V (3.0 ns/V at 0.6 V against 9.3 ns/V at 1.8 V), while at ss_cold the curve is steepest at 0.6 V. A survey at PERIODS = 0 at five points from 0.6 V to VDDA - 0.9 V gives the rough curve. The capture span starts at the first survey point whose next step is at least 0.9 of the steepest, or as high as the 12.5 ns still fit under the survey's top, whichever is lower. Five entries at PERIODS = 3 are then placed at 0, 0.1, 0.4, 0.7 and 1 of the delay from that start to 12.5 ns past it, the second close to the first where the curve still bends. The capture's 32 steps are spread evenly in delay over the first 12 ns of that table, and the 200 MHz capture's over its first 5 ns.
+The delay cell discharges a 16 um square cap_cmim ramp from VDDA through the series PMOS (8 by 0.5 um, gate VANALOG) and the parallel NMOS (16 by 26 um, gate VPLAGE) until a PMOS sense with a long bleed trips, and two inverters restore the edge. The parallel NMOS sets the slope over the capture span, so it is sized for matching, with its source on VSSA. Two series switches steer its current onto the ramp from the firing edge to the trip, and a PMOS holds its drain at VDDA in between, so it stays saturated and its gate charge does not swing with each edge. A dummy of the series PMOS keeps the charge that VANALOG sees the same at both edges. The ring's last stage drives a NAND tap, so RING_CLK idles low. Near the bottom of VANALOG the ramp reaches the trip while the series PMOS still conducts, so the delay rises slowly there. With VPLAGE near 0 V and VANALOG high, the ramp stalls before the trip, no sample is taken, and the trigger latch stays set until VANALOG or VPLAGE moves: with the parallel NMOS off, the series PMOS turns off once the ramp comes within about a threshold of VANALOG, which is above the sense trip, so sample_pulse never fires to clear the latch, and every later TRIG edge is lost. Only VPLAGE 1.2 and 1.6 V are characterised. At ff_hot this knee reaches up to about 1.2 V (3.0 ns/V at 0.6 V against 9.3 ns/V at 1.8 V), while at ss_cold the curve is steepest at 0.6 V. A survey at PERIODS = 0 at five points from 0.6 V to VDDA - 0.9 V gives the rough curve. The capture span starts at the first survey point whose next step is at least 0.9 of the steepest, or at the survey's top less the 12 ns span and 1 ns more (the table's 0.5 ns margin and a 0.5 ns guard), whichever is lower. Where the survey from 0.6 V to VDDA - 0.9 V is shorter than the span plus that 1 ns, the procedure stops with an error and builds no table, so no capture can be taken. That is the case with fast devices at 3.0 V and 125 C (ff_hot_low in the range-crossings document), where the top of VANALOG is 2.1 V and the delay over 0.6 to 2.1 V at VPLAGE 1.6 V is too short. Five entries at PERIODS = 3 are then placed at 0, 0.1, 0.4, 0.7 and 1 of the delay from that start to 12.5 ns past it, the second close to the first where the curve still bends. The capture's 32 steps are spread evenly in delay over the first 12 ns of that table, and the 200 MHz capture's over its first 5 ns.
 
 Delay
 -----
@@ -93,7 +93,7 @@ level_down brings the ring's tap to VDDD for the counter. Its first inverter run
 Trim
 ----
 
-The trim procedure (segtrace.trim) applies VIN = 1.0 V and 1.4 V at code 16 and 27 C, fits VOUT = g (VIN - VREF) + VREF + o, sets the code 16 - round(o / 1.90 mV) and checks the offset once at 1.2 V. It rejects a garbled counter reading, an OVERFLOW, a missing DONE and a table step that does not increase. Reconstruction (segtrace.reconstruct) places the readings on the table's time axis by a monotone cubic through the entries, removes g and o, and fits the 100 MHz tone.
+The trim procedure (segtrace.trim) applies VIN = 1.0 V and 1.4 V at code 16 and 27 C, fits VOUT = g (VIN - VREF) + VREF + o, sets the code 16 - round(o / 1.90 mV) and checks the offset once at 1.2 V. The trim holds only for the source impedance of VIN and VREF at which it was made, so both must be driven during the trim as they will be in use. It rejects a garbled counter reading, an OVERFLOW, a missing DONE and a table step that does not increase. Reconstruction (segtrace.reconstruct) places the readings on the table's time axis by a monotone cubic through the entries, removes g and o, and fits the 100 MHz tone.
 
 Offset
 ------
@@ -360,7 +360,7 @@ The figures below are from the whole CI run ci_3367123 (``.ci/run`` on a clean c
      - 2.2 to 22.8 mV
    * - Pedestal match at VIN = VREF = 1.2 V
      - 2 mV
-     - -1.05 to 0.44 mV
+     - -1.05 to 0.44 mV on the first sample after power-up; on later samples it misses 2 mV at tt and with the slow devices and wcs passives of ss_cold (open)
    * - Deviation from the best-fit line, 0.3 to 1.4 V
      - 8 mV (plan 4 mV)
      - 3.94 to 5.04 mV

@@ -230,3 +230,15 @@ With the capture span at tt moved up to VANALOG 0.93 to 2.27 V, the ring_match d
 Coarse readings at ff_hot
 -------------------------
 After the pulse timer change the coarse row gave 3.21% at ff_hot against 3% (coarse run co_ff_hot and CI run ci_3367123, sampler, follower pair and delay cell extracted, other cells schematic), where it had given 2.77% before. Its four readings sit 3.7 to 6.5 mV from the input, and the capture's transfer deck puts the offset at 125 C, after the 27 C trim, at 6.6 mV (run cd_ff_hot). The row compares absolute readings, so it counts that drift, which the offset drift row allows up to 10 mV, along with the settling that it is there to catch. It is not mended and stands in signoff/pending.
+
+No capture at fast devices, 3.0 V and 125 C
+-------------------------------------------
+Simulations reported against main at 9f165b2, with the drawn cells extracted and the capture's own survey at PERIODS = 0, found that at ff, 3.0 V and 125 C with bcs passives (crossing ff_hot_low) the survey from 0.6 V to VDDA - 0.9 V spans less than the 12 ns capture span plus its 1 ns of table margin and guard, so segtrace.trim.span_start_ns stops with an error and no table or capture is made, with or without a mismatch sample. The project has not repeated that run. At 3.0 V the top of VANALOG is 2.1 V, and fast devices at 125 C give the least delay per volt at VPLAGE 1.6 V; the locked corners pair fast devices with 3.6 V, whose higher top leaves room, and the capture was never run at the crossings. Not mended: the datasheet states the rule and this case, and signoff/pending keeps it open under corner_crossings.
+
+VPLAGE near 0 V stalls the delay cell
+-------------------------------------
+Simulations reported against main at 9f165b2 found no acquisition pulse at tt, ss_cold or ff_hot with VPLAGE at 0 V and VANALOG at VDDA - 0.9 V, and the trigger latch stayed set, so every later TRIG edge was lost. With the parallel NMOS off, the series PMOS turns off once the ramp comes within about a threshold of VANALOG, which is above the sense trip, so the ramp stops short of the trip and sample_pulse never fires to clear the latch. The delay bench runs VPLAGE 1.6 and 1.2 V only, so it never reached this case. Not mended: the datasheet gives VPLAGE as its two characterised settings and states the stall.
+
+Pedestal match after the first sample
+-------------------------------------
+The pedestal bench takes one trigger from an operating point with both hold nodes near 0 V, and judges that first sample. Simulations reported against main at 9f165b2, with the same deck given five triggers, found every sample after the first outside 2 mV at tt, and the same with the slow devices and wcs passives of ss_cold, while the first sample stays inside it. The first sample starts from holds near 0 V and every later one from the last held level, so the bench's row passed on the one sample that a capture discards as its lead-in. The constant match sits in the untrimmed offset, which the trim removes, so the offset rows are met. Not mended: the datasheet and the range-crossings document qualify the figure as the first sample after power-up, and signoff/pending lists pedestal_match.
