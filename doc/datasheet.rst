@@ -79,7 +79,9 @@ VOUT holds the sample until the next acquisition pulse and is read 1 ns before t
 
 The delay table is built with TRIG stopped and RING_EN high. The counter samples the ring's gate on both REFCLK edges and counts half REFCLK cycles over 2^(PERIODS+3) ring periods, so the stage delay is COUNT x 5 ns / 2^(PERIODS+3) / 6. PERIODS = 3 gives 13 ps a count and PERIODS = 0 gives 0.10 ns. The two edges halve the counting error of one reading without more ring periods, which the table's simulation cost could not afford. START must stay low for at least three ring periods before it rises again, because the ring domain samples it on ring edges. The table ends at the first VANALOG whose ring-derived delay exceeds the trigger period less 10 ns.
 
-The delay cell discharges a 16 um square cap_cmim ramp from VDDA through the series PMOS (8 by 0.5 um, gate VANALOG) and the parallel NMOS (16 by 26 um, gate VPLAGE) until a PMOS sense with a long bleed trips, and two inverters restore the edge. The parallel NMOS sets the slope over the capture span, so it is sized for matching, with its source on VSSA. Two series switches steer its current onto the ramp from the firing edge to the trip, and a PMOS holds its drain at VDDA in between, so it stays saturated and its gate charge does not swing with each edge. A dummy of the series PMOS keeps the charge that VANALOG sees the same at both edges. The ring's last stage drives a NAND tap, so RING_CLK idles low. Near the bottom of VANALOG the ramp reaches the trip while the series PMOS still conducts, so the delay rises slowly there. With VPLAGE near 0 V and VANALOG high, the ramp stalls before the trip, no sample is taken, and the trigger latch stays set until VANALOG or VPLAGE moves: with the parallel NMOS off, the series PMOS turns off once the ramp comes within about a threshold of VANALOG, which is above the sense trip, so sample_pulse never fires to clear the latch, and every later TRIG edge is lost. Only VPLAGE 1.2 and 1.6 V are characterised. At ff_hot this knee reaches up to about 1.2 V (3.0 ns/V at 0.6 V against 9.3 ns/V at 1.8 V), while at ss_cold the curve is steepest at 0.6 V. A survey at PERIODS = 0 at five points from 0.6 V to VDDA - 0.9 V gives the rough curve. The capture span starts at the first survey point whose next step is at least 0.9 of the steepest, or at the survey's top less the 12 ns span and 1 ns more (the table's 0.5 ns margin and a 0.5 ns guard), whichever is lower. Where the survey from 0.6 V to VDDA - 0.9 V is shorter than the span plus that 1 ns, the procedure stops with an error and builds no table, so no capture can be taken. That is the case with fast devices at 3.0 V and 125 C (ff_hot_low in the range-crossings document), where the top of VANALOG is 2.1 V and the delay over 0.6 to 2.1 V at VPLAGE 1.6 V is too short. Five entries at PERIODS = 3 are then placed at 0, 0.1, 0.4, 0.7 and 1 of the delay from that start to 12.5 ns past it, the second close to the first where the curve still bends. The capture's 32 steps are spread evenly in delay over the first 12 ns of that table, and the 200 MHz capture's over its first 5 ns.
+The delay cell discharges a 16 um square cap_cmim ramp from VDDA through the series PMOS (8 by 0.5 um, gate VANALOG) and the parallel NMOS (16 by 26 um, gate VPLAGE) until a PMOS sense with a long bleed trips, and two inverters restore the edge. The parallel NMOS sets the slope over the capture span, so it is sized for matching, with its source on VSSA. Two series switches steer its current onto the ramp from the firing edge to the trip, and a PMOS holds its drain at VDDA in between, so it stays saturated and its gate charge does not swing with each edge. A dummy of the series PMOS keeps the charge that VANALOG sees the same at both edges. The ring's last stage drives a NAND tap, so RING_CLK idles low. Near the bottom of VANALOG the ramp reaches the trip while the series PMOS still conducts, so the delay rises slowly there. At ff_hot this knee reaches up to about 1.2 V (3.0 ns/V at 0.6 V against 9.3 ns/V at 1.8 V), while at ss_cold the curve is steepest at 0.6 V. A survey at PERIODS = 0 at five points from 0.6 V to VDDA - 0.9 V gives the rough curve. The capture span starts at the first survey point whose next step is at least 0.9 of the steepest, or at the survey's top less the 12 ns span and 1 ns more (the table's 0.5 ns margin and a 0.5 ns guard), whichever is lower. Where the survey from 0.6 V to VDDA - 0.9 V is shorter than the span plus that 1 ns, the procedure stops with an error and builds no table, so no capture can be taken. That is the case with fast devices at 3.0 V and 125 C (ff_hot_low in the range-crossings document), where the top of VANALOG is 2.1 V and the delay over 0.6 to 2.1 V at VPLAGE 1.6 V is too short. Five entries at PERIODS = 3 are then placed at 0, 0.1, 0.4, 0.7 and 1 of the delay from that start to 12.5 ns past it, the second close to the first where the curve still bends. The capture's 32 steps are spread evenly in delay over the first 12 ns of that table, and the 200 MHz capture's over its first 5 ns.
+
+With VPLAGE near 0 V and VANALOG high, the ramp stalls before the trip, no sample is taken, and the trigger latch stays set until VANALOG or VPLAGE moves: with the parallel NMOS off, the series PMOS turns off once the ramp comes within about a threshold of VANALOG, which is above the sense trip, so sample_pulse never fires to clear the latch, and every later TRIG edge is lost. Only VPLAGE 1.2 and 1.6 V are characterised.
 
 Delay
 -----
