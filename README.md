@@ -59,7 +59,7 @@ The run ci_3367123 took 1871 s of wall time and 236.0 CPU-minutes on 8 cores, ag
 
 Within the capture, the ring decks of the delay table take half of the simulation time (92.5 of 188.6 minutes), the two capture transients a third (34.1 and 29.6), and the survey and the model's block decks the rest.
 
-The later run ci_208d1d6, on a clean clone of 208d1d6, took 2126 s and 266.9 CPU-minutes, and its segtrace ledger 405.9 simulation minutes. Since 3367123 only documents and one refactor of the offset and capture helpers had changed, yet every bench's simulation minutes grew by 5 to 49%, the unchanged flatness deck's by 43%, so the same work takes up to about a tenth more CPU from run to run on this machine.
+The later run ci_208d1d6, on a clean clone of 208d1d6, took 2126 s and 266.9 CPU-minutes, and its segtrace ledger 405.9 simulation minutes. Since 3367123 only documents and one refactor of the offset and capture helpers had changed, yet every bench's simulation minutes grew by 5 to 49%, the unchanged flatness deck's by 43%, so the same work took 13% more CPU in all from one run to the other on this machine.
 
 ## Layout of the repository
 
