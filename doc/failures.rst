@@ -233,7 +233,7 @@ After the pulse timer change the coarse row gave 3.21% at ff_hot against 3% (coa
 
 No capture at fast devices, 3.0 V and 125 C
 -------------------------------------------
-Simulations reported against main at 9f165b2, with the drawn cells extracted and the capture's own survey at PERIODS = 0, found that at ff, 3.0 V and 125 C with bcs passives (crossing ff_hot_low) the survey from 0.6 V to VDDA - 0.9 V spans less than the 12 ns capture span plus its 1 ns of table margin and guard, so segtrace.trim.span_start_ns stops with an error and no table or capture is made, with or without a mismatch sample. The project has not repeated that run. At 3.0 V the top of VANALOG is 2.1 V, and fast devices at 125 C give the least delay per volt at VPLAGE 1.6 V; the locked corners pair fast devices with 3.6 V, whose higher top leaves room, and the capture was never run at the crossings. Not mended: the datasheet states the rule and this case, and signoff/pending keeps it open under corner_crossings.
+Simulations reported against main at 9f165b2, with the drawn cells extracted and the capture's own survey at PERIODS = 0, found that at ff, 3.0 V and 125 C with bcs passives (crossing ff_hot_low) the survey from 0.6 V to VDDA - 0.9 V spans less than the 12 ns capture span plus its 1 ns of table margin and guard, so segtrace.trim.span_start_ns stops with an error and no table or capture is made, with or without a mismatch sample. The project has not repeated that run. At 3.0 V the top of VANALOG is 2.1 V, and with fast devices at 125 C the delay from 0.6 to 2.1 V at VPLAGE 1.6 V is too short; the locked corners pair fast devices with 3.6 V, whose higher top left room in CI, and the capture was never run at the crossings. Not mended: the datasheet states the rule and this case, and signoff/pending keeps it open under corner_crossings.
 
 VPLAGE near 0 V stalls the delay cell
 -------------------------------------
@@ -241,4 +241,4 @@ Simulations reported against main at 9f165b2 found no acquisition pulse at tt, s
 
 Pedestal match after the first sample
 -------------------------------------
-The pedestal bench takes one trigger from an operating point with both hold nodes near 0 V, and judges that first sample. Simulations reported against main at 9f165b2, with the same deck given five triggers, found every sample after the first outside 2 mV at tt, and the same with the slow devices and wcs passives of ss_cold, while the first sample stays inside it. The first sample starts from holds near 0 V and every later one from the last held level, so the bench's row passed on the one sample that a capture discards as its lead-in. The constant match sits in the untrimmed offset, which the trim removes, so the offset rows are met. Not mended: the datasheet and the range-crossings document qualify the figure as the first sample after power-up, and signoff/pending lists pedestal_match.
+The pedestal bench takes one trigger from its operating point and judges that first sample. Simulations reported against main at 9f165b2 found both hold nodes near 0 V at that operating point, although the deck's nodeset asks for them at their inputs, and, with the same deck given five triggers, every sample after the first outside 2 mV at tt, and the same with the slow devices and wcs passives of ss_cold, while the first sample stays inside it. The report puts the difference down to the first sample's start from holds near 0 V, where every later one starts from the last held level; the project has not repeated those runs. The bench's row passed on the one sample that a capture discards as its lead-in. The constant match sits in the untrimmed offset, which the trim removes, so the offset rows are met. Not mended: the datasheet and the range-crossings document qualify the figure as the first sample after power-up, and signoff/pending lists pedestal_match.
